@@ -1,0 +1,101 @@
+Design review
+=============
+
+The specification was reviewed in one round before any cell was drawn, looking at ordinary operation, at limits, errors and mode changes, and at the budgets. A second review of the plan filed four cases against ns_keep_1, ns_tbuf_2 and ns_mux2_gdifb_1, and each was checked with one ngspice run on trial schematics at trial sizes (no parasitics). Those runs were made with ``tclsh benches/review/run.tcl`` from the repository root on 2026-12-20. Cases 1 to 3 ran at slow_1p08V_125C and case 4 at typ_1p20V_25C.
+
+Every finding is listed once below with the test or run that covers it. A test that arrives with a later step names that step of the specification's Order of work section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 7 27 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - GDI outputs are slow behind a real driver
+     - With sg13g2_buf_1 on A0, X of ns_mux2_gdifb_1 came far later than the buffer arc plus the ideal-ramp cell arc, and the arcs check uses the same ideal ramp.
+     - high
+     - Spec rows driven_mux2i_gdi and driven_mux2_gdifb (at most 10%), max_capacitance on X and X_N where that holds, dont_use for synthesis, driven delays in the study.
+     - The characteriser step (order of work 3): spec row driven_mux2i_gdi. The gdifb step (order of work 6): spec row driven_mux2_gdifb.
+   * - Characterisation exceeds the budget
+     - A full grid over every side state, three corners and the macros took tens of core-hours.
+     - high
+     - Two corners, the slowest side state found at two grid points, seven loads and both edges per deck, adaptive step and stop, 4 by 4 macro tables, one Liberty fragment per cell.
+     - A measured ``make bench`` under ``taskset -c 0,1`` (order of work 3).
+   * - Macro straps left unconnected
+     - The platform grid crosses a narrow macro's Metal4 straps at few x positions, so they float.
+     - high
+     - ns_demo carries its own pdn.tcl with Metal5 stripes tied to TopMetal1 and to every macro strap.
+     - The routed check with both macros, where an open supply is an LVS open (order of work 8).
+   * - Keeper pin capacitance depends on the ramp
+     - Charge over swing on a sighold-sized keeper grew with every longer ramp, so it measured the ramp and not the pin.
+     - high
+     - Small-signal capacitance around each held level, rise and fall given apart, keeper strength in its own row.
+     - The keeper step (order of work 6): a characteriser test that two ramp times agree within 10%, and signoff's arcs.
+   * - Keeper overdrive as a delay ratio misses a strong keeper
+     - A minimum-length keeper stayed under the delay-ratio limit.
+     - high
+     - keeper_strength is the keeper current over the ns_tbuf_2 drive current with the line at vdd/2, at most 0.1. Reopened by the first case of the second review.
+     - The keeper step (order of work 6): spec row keeper_strength and fault keeper_too_strong.
+   * - The build overwrites committed views
+     - With views built into the committed folders, rebuilt compares a file with itself, and a template change without its LEF passes.
+     - high
+     - Every view is built under build/. ``make views`` copies them for a commit and CI never runs it, and rebuilt pairs the two copies.
+     - Fault stale_view (order of work 3).
+   * - Fault builds crash or rebuild everything
+     - A patch run through the whole make chain stops the characteriser instead of failing a check, and gdi_cap_gate_only re-characterises the library.
+     - high
+     - Each fault rebuilds only one cell's GDS or Liberty fragment and names one check, narrowed to an item.
+     - signoff's faults check, for each fault as its part is added (order of work 2, 3, 6 and 7).
+   * - The locked cell list cannot be narrowed
+     - The first step could not list only the cells it had drawn (SIGNOFF ERROR).
+     - medium
+     - The locked limits hold corners, spec rows and goals, and the project configuration lists each cell once it is drawn.
+     - CI on the first step (order of work 1).
+   * - ngspice depends on the environment
+     - With an empty HOME the PSP model is not found, the kit's .spiceinit loads OSDI files from another kit on this machine, and a failed .meas still exits 0.
+     - medium
+     - Each run gets its own .spiceinit with absolute $PDK_ROOT paths and num_threads=1, and every named result is read back.
+     - The characteriser step (order of work 3): tests with HOME empty and PDK=nokit, and with a measure that cannot resolve.
+   * - Transient leakage of degraded GDI levels is wrong
+     - The GDI node reaches its final level only at DC, so a transient leakage differs by far more than signoff allows.
+     - medium
+     - Leakage from a DC operating point in every input state.
+     - The characteriser step (order of work 3): signoff's arcs and a cross-check against the device current.
+   * - signoff run exceeds the budget
+     - Re-simulating every arc at three corners, repeated by each fault that fails arcs, takes most of the CI time.
+     - high
+     - Two corners, faults narrowed to an item, fault builds limited to one cell.
+     - ``make bench`` (order of work 3).
+   * - The bus2x8 area bar cannot be met
+     - Two ns_tbuf_2, a keeper with two long-channel inverters and a tap column exceed the kit equivalent.
+     - high
+     - bus2x8_area_vs_kit at most 1.05, and a keeper with one minimum-length forward and one long-channel feedback inverter. The lower ratio stays a goal of the study.
+     - The tiler step (order of work 7): the goals check on ns_bus2x8.
+   * - ngspice runs multi-threaded
+     - The kit's .spiceinit leaves threading on, so a run uses more CPU than wall time on a shared machine.
+     - medium
+     - num_threads=1 in every run's .spiceinit.
+     - The characteriser step (order of work 3): a test that a run's CPU time is close to its wall time.
+   * - Second review, case 1: keeper_strength with the loop closed sees only the difference of the feedback currents
+     - Held. With Z at vdd/2 the forward inverter output sits at 0.679 V, and keeper_too_strong reads 0.069 against 0.062 for the trial keeper, so the fault passes the 0.1 bound.
+     - high
+     - Hold Z at vdd/2, force the feedback gate to each rail in turn and divide by the opposing ns_tbuf_2 stack current, keeping the larger ratio. Forced, the fault reads 0.473, but a keeper with sg13g2_sighold's feedback sizes also fails at 0.209 (pull-down), so the feedback NMOS must carry under 11.1 uA at that point.
+     - Run ``tclsh benches/review/run.tcl keeper_strength`` (2026-12-20). The keeper step (order of work 6): spec row keeper_strength with the forced definition and fault keeper_too_strong.
+   * - Second review, case 2: the delay of X depends on the load on X_N
+     - Held. A0 fall to X fall is 215.8 ps with 1 fF on X_N and 799.7 ps with 50 fF (271% more), with 10 fF on X, because X completes its fall only after X_N has risen.
+     - high
+     - Characterise the arcs of X with X_N at its max_capacitance and those of X_N with X at its own, keep max_capacitance on X_N small, and state the side load in the Liberty and the datasheet.
+     - Run ``tclsh benches/review/run.tcl gdifb_xn_load`` (2026-12-20). The gdifb step (order of work 6): a spec row on the spread of the X delay between a light X_N and X_N at its max_capacitance.
+   * - Second review, case 3: select arcs assume ideal data sources
+     - Held. With sg13g2_buf_1 holding A0 and A1, S fall to X rise takes 188.3 ps against 116.0 ps (62.3%) at 10 fF, and 574.5 ps against 294.0 ps (95.4%) at 50 fF.
+     - high
+     - The driven rows also switch S with the data pins held by sg13g2_buf_1, compared with the Liberty select arc, and max_capacitance is set where data and select arcs both hold. The study reports the driven select delay.
+     - Run ``tclsh benches/review/run.tcl gdifb_select_driven`` (2026-12-20). The characteriser step (order of work 3) for driven_mux2i_gdi and the gdifb step (order of work 6) for driven_mux2_gdifb, each with a select arc.
+   * - Second review, case 4: energy per transition leaves out the data drivers
+     - Held. At typ_1p20V_25C with 20 fF on X and S falling, VDD less CV^2 gives -23.11 fJ and every source less CV^2 gives 11.01 fJ, because A0 supplies 37.48 fJ.
+     - medium
+     - Energy per transition integrates every source of the deck, supplies and input sources, less leakage and the load's CV^2.
+     - Run ``tclsh benches/review/run.tcl gdifb_energy`` (2026-12-20). The characteriser step (order of work 3): the energy cross-check against CV^2 of a known load, on a GDI data or select arc.

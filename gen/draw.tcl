@@ -1,0 +1,178 @@
+namespace eval draw {
+    variable ports {}
+}
+
+proc draw::um {value} {
+    return [format %.3fum $value]
+}
+
+# magic reads the command name, so the fully qualified ::paint fails
+proc draw::rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    magic::paint $layer
+}
+
+# boundary and the LEF properties of a row cell
+proc draw::boundary {width} {
+    global t
+    box 0um 0um [um $width] [um $t(bit_pitch)]
+    property FIXED_BBOX [box values]
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+}
+
+# rails, tap strips, tap contacts and the NWell every bit carries
+proc draw::rails {width} {
+    global t
+    set pitch $t(bit_pitch)
+    set rail [expr {$t(rail_width) / 2.0}]
+    set tap [expr {$t(tap_width) / 2.0}]
+    set half [expr {$t(contact_size) / 2.0}]
+
+    rect m1 0 -$rail $width $rail
+    rect m1 0 [expr {$pitch - $rail}] $width [expr {$pitch + $rail}]
+
+    rect psd 0 -$tap $width $tap
+    rect nsd 0 [expr {$pitch - $tap}] $width [expr {$pitch + $tap}]
+    for {set x $t(tap_contact_offset)} {$x < $width} {set x [expr {$x + $t(tap_contact_pitch)}]} {
+        rect psc [expr {$x - $half}] -$half [expr {$x + $half}] $half
+        rect nsc [expr {$x - $half}] [expr {$pitch - $half}] [expr {$x + $half}] [expr {$pitch + $half}]
+    }
+
+    rect nwell -$t(nwell_side_overhang) $t(nwell_bottom) \
+        [expr {$width + $t(nwell_side_overhang)}] [expr {$pitch + $t(nwell_top_overhang)}]
+
+    # magic has no pSD layer to paint, but ORs a mask hint into the pSD it derives
+    property MASKHINTS_PSD [format "%.3f %.3f %.3f %.3f" -$t(psd_side_overhang) $t(psd_band_bottom) \
+        [expr {$width + $t(psd_side_overhang)}] $t(psd_band_top)]
+}
+
+# left edges of a row of diffusion contacts (c) and gates (g) on one strip,
+# starting at the strip's left end x
+proc draw::walk {x elements} {
+    global t
+    set lefts {}
+    set x [expr {$x + $t(contact_diffusion_enclosure)}]
+    set previous ""
+    foreach element $elements {
+        if {$previous ne ""} {
+            set x [expr {$x + $t(contact_gate_space)}]
+        }
+        lappend lefts $x
+        set x [expr {$x + ($element eq "c" ? $t(contact_size) : $t(gate_length))}]
+        set previous $element
+    }
+    lappend lefts [expr {$x + $t(contact_diffusion_enclosure)}]
+    return $lefts
+}
+
+# y extent of a device of width w in the N or P band
+proc draw::band {kind w} {
+    global t
+    if {$kind eq "n"} {
+        return [list $t(ndiff_bottom) [expr {$t(ndiff_bottom) + $w}]]
+    }
+    return [list $t(pdiff_bottom) [expr {$t(pdiff_bottom) + $w}]]
+}
+
+proc draw::diffusion {kind x1 x2 y1 y2} {
+    rect [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x1 $y1 $x2 $y2
+}
+
+# a diffusion contact column with its Metal1, from x over the strip y1 to y2
+proc draw::contact {kind x y1 y2} {
+    global t
+    set enclosure $t(contact_diffusion_enclosure)
+    set end $t(metal1_contact_end)
+    set bottom [expr {$y1 + $enclosure}]
+    set top [expr {$y2 - $enclosure}]
+    set right [expr {$x + $t(contact_size)}]
+    rect [expr {$kind eq "n" ? "ndc" : "pdc"}] $x $bottom $right $top
+    rect m1 $x [expr {$bottom - $end}] $right [expr {$top + $end}]
+    return [list [expr {$bottom - $end}] [expr {$top + $end}]]
+}
+
+# a vertical gate over y1 to y2, poly past both ends
+proc draw::gate {x y1 y2} {
+    global t
+    rect poly $x [expr {$y1 - $t(gate_extension)}] [expr {$x + $t(gate_length)}] [expr {$y2 + $t(gate_extension)}]
+}
+
+# a poly contact with its lower left corner at x y, its poly pad and Metal1 ends
+# along direction (h or v)
+proc draw::poly_contact {x y direction} {
+    global t
+    set size $t(contact_size)
+    set pad $t(poly_contact_enclosure)
+    set end $t(metal1_contact_end)
+    rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $size + $pad}] [expr {$y + $size + $pad}]
+    rect pc $x $y [expr {$x + $size}] [expr {$y + $size}]
+    if {$direction eq "h"} {
+        rect m1 [expr {$x - $end}] $y [expr {$x + $size + $end}] [expr {$y + $size}]
+    } else {
+        rect m1 $x [expr {$y - $end}] [expr {$x + $size}] [expr {$y + $size + $end}]
+    }
+}
+
+# a via centred on x y; the metal on both sides reaches via_end past it along direction,
+# and Metal1 under Via1 also reaches via_metal1_side past it across
+proc draw::via {name x y direction} {
+    global t
+    set half [expr {$t(via_size) / 2.0}]
+    set lower [dict get {via1 m1 via2 m2 via3 m3} $name]
+    set upper [dict get {via1 m2 via2 m3 via3 m4} $name]
+    foreach layer [list $lower $upper] {
+        set along [expr {$half + $t(via_end)}]
+        set across $half
+        if {$layer eq "m1"} {
+            set across [expr {$across + $t(via_metal1_side)}]
+        }
+        if {$direction eq "h"} {
+            rect $layer [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]
+        } else {
+            rect $layer [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
+        }
+    }
+    rect $name [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# a horizontal data pin on its Metal2 track, from x1 to x2
+proc draw::metal2_pin {name track x1 x2 class} {
+    global t
+    set half [expr {$t(metal_width) / 2.0}]
+    rect m2 $x1 [expr {$track - $half}] $x2 [expr {$track + $half}]
+    pin $name m2 $x1 [expr {$track - $half}] $x2 [expr {$track + $half}] $class signal
+}
+
+# a vertical select or enable pin on its Metal3 track, over the bit
+proc draw::metal3_pin {name track class} {
+    global t
+    set half [expr {$t(metal_width) / 2.0}]
+    set bottom $t(metal3_end)
+    set top [expr {$t(bit_pitch) - $t(metal3_end)}]
+    rect m3 [expr {$track - $half}] $bottom [expr {$track + $half}] $top
+    pin $name m3 [expr {$track - $half}] $bottom [expr {$track + $half}] $top $class signal
+}
+
+# rails as the VDD and VSS ports, in .subckt order after the signals
+proc draw::rail_pins {width} {
+    global t
+    set pitch $t(bit_pitch)
+    set rail [expr {$t(rail_width) / 2.0}]
+    pin VDD m1 0 [expr {$pitch - $rail}] $width [expr {$pitch + $rail}] inout power
+    pin VSS m1 0 -$rail $width $rail inout ground
+}
+
+# a labelled port; a second shape of the same name joins the first one's port
+proc draw::pin {name layer x1 y1 x2 y2 class use} {
+    variable ports
+    if {![dict exists $ports $name]} {
+        dict set ports $name [expr {[dict size $ports] + 1}]
+    }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make [dict get $ports $name]
+    port class $class
+    port use $use
+}

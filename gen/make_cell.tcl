@@ -1,0 +1,102 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+# magic renames the clock command
+set started [::tcl::clock::milliseconds]
+
+proc stop {message} {
+    puts stderr "make_cell: $message"
+    exit 1
+}
+
+# any Tcl error below stops the cell, since magic would exit 0 after it
+if {[catch {
+
+foreach name {CELL} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        stop "$name is not set"
+    }
+}
+set cell $env(CELL)
+set template_file [expr {[info exists env(TEMPLATE)] ? $env(TEMPLATE) : "$root/template/sg13g2.tmpl"}]
+set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "$root/build"}]
+set template_file [file normalize $template_file]
+set build [file normalize $build]
+
+source $root/gen/template.tcl
+source $root/gen/draw.tcl
+source $root/gen/topology.tcl
+
+if {[catch {template::read $template_file} values]} {
+    stop $values
+}
+array set t $values
+
+set recipe $root/gen/cells/$cell.tcl
+if {![file isfile $recipe]} {
+    stop "$recipe: no recipe for $cell"
+}
+if {![info exists t(cell_width_$cell)]} {
+    stop "$template_file: cell_width_$cell: missing"
+}
+if {[catch {topology::sizes $root/cells/topology.tsv $cell} sizes]} {
+    stop $sizes
+}
+array set size $sizes
+
+# views go to a folder of their own first, and into build/ only when all three are written
+set work [file join $build tmp $cell.[pid]]
+file delete -force $work
+file mkdir $work
+cd $work
+
+drc off
+load $cell -silent
+if {[catch {source $recipe} message]} {
+    stop "$recipe: $message [lrange [split $::errorInfo \n] 0 6]"
+}
+select top cell
+
+drc style drc(full)
+drc check
+drc catchup
+set count [drc list count total]
+if {$count != 0} {
+    set errors [drc listall why]
+    set first [lindex $errors 0]
+    set place [lmap value [lindex $errors 1 0] {format %.3f [expr {$value / 200.0}]}]
+    stop "$recipe: Magic drc(full) finds $count errors, first '$first' at $place um"
+}
+
+save $cell
+gds datestamp 0
+gds write $cell.gds
+lef write $cell.lef
+
+# the .mag carries the time of writing, which would make every rebuild differ
+set channel [open $cell.mag r]
+set text [read $channel]
+close $channel
+regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text
+regsub {^magic\n} $text "magic\n# written by gen/make_cell.tcl from gen/cells/$cell.tcl and template/sg13g2.tmpl\n" text
+set channel [open $cell.mag w]
+puts -nonewline $channel $text
+close $channel
+
+set channel [open $cell.lef r]
+set text [read $channel]
+close $channel
+set channel [open $cell.lef w]
+puts $channel "# written by gen/make_cell.tcl from gen/cells/$cell.tcl and template/sg13g2.tmpl"
+puts -nonewline $channel $text
+close $channel
+
+foreach {view extension} {mag mag lef lef gds gds} {
+    file mkdir [file join $build $view]
+    file rename -force $cell.$extension [file join $build $view $cell.$extension]
+}
+cd $build
+file delete -force $work
+puts "make_cell: $cell drawn in [expr {[::tcl::clock::milliseconds] - $started}] ms"
+} message]} {
+    stop $message
+}
+quit -noprompt

@@ -1,0 +1,102 @@
+namespace eval topology {}
+
+# the rows of cells/topology.tsv as a dict of dicts keyed by cell
+proc topology::rows {file} {
+    if {![file isfile $file]} {
+        error "$file: missing"
+    }
+    set channel [open $file r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set header [split [lindex $lines 0] \t]
+    set rows [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $header]} {
+            error "$file: line $number has [llength $fields] fields, not [llength $header]"
+        }
+        set row [dict create]
+        foreach key $header value $fields {
+            dict set row $key $value
+        }
+        dict set rows [dict get $row cell] $row
+    }
+    return $rows
+}
+
+proc topology::row {file cell} {
+    set rows [rows $file]
+    if {![dict exists $rows $cell]} {
+        error "$file: no row for $cell"
+    }
+    return [dict get $rows $cell]
+}
+
+# device widths in um, as name value pairs
+proc topology::sizes {file cell} {
+    set sizes {}
+    set text [dict get [row $file $cell] sizes]
+    if {$text eq "-"} {
+        return {}
+    }
+    foreach item $text {
+        if {![regexp {^([a-z0-9_]+)=([0-9.]+)$} $item -> name value] || ![string is double -strict $value]} {
+            error "$file: $cell: size '$item' is not name=width"
+        }
+        lappend sizes $name $value
+    }
+    return $sizes
+}
+
+# sg13 devices inside one .subckt of a SPICE file, continuation lines joined
+proc topology::device_count {file cell} {
+    if {![file isfile $file]} {
+        error "$file: missing"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+
+    set inside 0
+    set found 0
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set found 1
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+            return $count
+        } elseif {$inside && [string index $first 0] in {x m}} {
+            set models [lsearch -all -inline -regexp $words {^sg13_(lv|hv)_(nmos|pmos)$}]
+            if {[llength $models] == 1} {
+                incr count
+            }
+        }
+    }
+    if {!$found} {
+        error "$file: no .subckt $cell"
+    }
+    error "$file: .subckt $cell has no .ends"
+}
+
+# the schematic's and the extracted netlist's device counts against the topology table
+proc topology::check {table cell schematic extracted} {
+    set row [row $table $cell]
+    set expected [dict get $row devices]
+    if {![string is integer -strict $expected]} {
+        error "$table: $cell: device count '$expected' is not a whole number"
+    }
+    foreach {what file} [list schematic $schematic extracted $extracted] {
+        set count [device_count $file $cell]
+        if {$count != $expected} {
+            error "$cell: $what $file has $count devices, $table gives $expected"
+        }
+    }
+    return $expected
+}

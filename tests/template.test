@@ -1,0 +1,118 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source $root/gen/template.tcl
+set good $root/template/sg13g2.tmpl
+set cases $root/tests/cases/template
+set scratch [makeDirectory template_cases]
+
+# the good template with one case's edits: "key value" replaces, "+key value" adds, "-key" removes
+proc edited {name} {
+    global good cases scratch
+    set channel [open $good r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set channel [open $cases/$name.edit r]
+    set edits [split [string trimright [read $channel] \n] \n]
+    close $channel
+    foreach edit $edits {
+        set key [string trimleft [lindex $edit 0] +-]
+        switch [string index $edit 0] {
+            + { lappend lines [string range $edit 1 end] }
+            - { set lines [lsearch -all -inline -not -regexp $lines "^$key\\s"] }
+            default {
+                set index [lsearch -regexp $lines "^$key\\s"]
+                lset lines $index $edit
+            }
+        }
+    }
+    set file $scratch/$name.tmpl
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $file
+}
+
+# the message must name the file and the key
+proc refusal {file key} {
+    if {![catch {template::read $file} message]} {
+        return "accepted"
+    }
+    if {[string first $file $message] < 0} {
+        return "file not named: $message"
+    }
+    if {$key ne "" && ![string match "*: $key: *" $message]} {
+        return "key not named: $message"
+    }
+    if {[string first \n $message] >= 0} {
+        return "more than one line: $message"
+    }
+    return refused
+}
+
+test template-good {the project's template is read whole} -body {
+    set values [template::read $good]
+    list [dict get $values bit_pitch] [dict get $values column_unit] [expr {[dict size $values] > 40}]
+} -result {3.78 0.48 1}
+
+test template-good-widths {every cell width is a whole number of columns} -body {
+    set values [template::read $good]
+    set bad {}
+    dict for {key value} $values {
+        if {[string match cell_width_* $key] && abs($value / 0.48 - round($value / 0.48)) > 1e-6} {
+            lappend bad $key
+        }
+    }
+    set bad
+} -result {}
+
+foreach {name key} {
+    missing_key rail_width
+    unknown_key rail_height
+    not_a_number rail_width
+    off_grid rail_width
+    off_grid_least rail_width
+    width_past_column cell_width_ns_mux2i_gdi_1
+    width_short_of_column cell_width_ns_mux2i_gdi_1
+    metal2_track_past_grid metal2_track_a0
+    metal2_track_outside_bit metal2_track_a0
+    metal3_track_past_grid metal3_track_s
+    strap_short_of_grid metal4_strap_vdd
+    fixed_value_changed bit_pitch
+    key_twice rail_width
+    two_values rail_width
+    negative rail_width
+} {
+    test template-$name "the reader refuses $name and names $key" -body {
+        refusal [edited $name] $key
+    } -result refused
+}
+
+test template-empty {an empty template is refused} -body {
+    refusal $cases/empty.tmpl ""
+} -result refused
+
+test template-comments-only {a template of comments alone is refused} -body {
+    refusal $cases/comments_only.tmpl ""
+} -result refused
+
+test template-missing-file {a missing template is refused} -body {
+    refusal $scratch/no_such.tmpl ""
+} -result refused
+
+# the generator stops on a bad template before it writes anything
+test template-generator-writes-nothing {make_cell exits non-zero, names the key and writes no view} -body {
+    set build [makeDirectory generator_build]
+    set template [edited off_grid]
+    set status [catch {
+        exec env CELL=ns_mux2i_gdi_1 TEMPLATE=$template BUILD=$build \
+            magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+            $root/gen/make_cell.tcl </dev/null 2>@1
+    } output]
+    set line [lsearch -inline [split $output \n] "make_cell:*"]
+    list $status [string match "*$template: rail_width: *" $line] \
+        [llength [glob -nocomplain -directory $build -type f */*]]
+} -result {1 1 0}
+
+cleanupTests

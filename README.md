@@ -1,0 +1,25 @@
+# nest-slice
+
+nest-slice is a library of bit-sliced datapath cells for IHP SG13G2: GDI and transmission-gate multiplexers, tri-state drivers, a bus keeper, tap and fill. Each cell is drawn by a Magic Tcl generator from one template, template/sg13g2.tmpl, on the 3.78 um sg13g2_stdcell row, so it can sit beside kit cells in an ordinary placement and can be tiled one bit per row into macros.
+
+## Cells drawn so far
+
+| cell | function | devices | width (columns of 0.48 um) | nearest kit cell |
+|---|---|---|---|---|
+| ns_mux2i_gdi_1 | Y = !(S ? A1 : A0), a modified GDI cell and a restoring inverter | 4 | 5 | sg13g2_mux2_1 |
+| ns_tap_1 | slice end and tap, rails stitched to Metal4 straps | 0 | 3 | none |
+
+Data pins (A0, A1, Y) are on Metal2 on the template's horizontal tracks, the select S is on Metal3 on its vertical track, and VDD and VSS are the Metal1 rails. Device sizes and their reasons are in cells/topology.tsv. Everything not built yet is listed in signoff/pending.
+
+## Use
+
+The tools are Magic 8.3, ngspice 45, Tcl 8.6 and `signoff`, with the kit under $PDK_ROOT/ihp-sg13g2.
+
+    make
+    make test
+
+`make` draws every cell into build/ (build/mag, build/lef, build/gds). `make test` runs the project's tcltest suites (the template reader and the device counts, on the netlists that `signoff extract` writes) and then `signoff run signoff/nest_slice.toml`, and prints signoff/pending first. `make views` copies the built .mag and LEF files into mag/ and lef/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the machine, and does not carry its own copy of any check that it makes. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending with its reason. signoff/nest_slice.limits.toml holds the specification's corners, rows and goals and is locked (`signoff lock` compares it).
