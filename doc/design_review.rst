@@ -79,6 +79,16 @@ Every finding is listed once below with the test or run that covers it. A test t
      - medium
      - num_threads=1 in every run's .spiceinit.
      - The characteriser step (order of work 3): a test that a run's CPU time is close to its wall time.
+   * - pSD of a generated cell leaves a notch beside a kit cell
+     - Magic derives pSD 0.18 around P diffusion and 0.3 around each pFET, so beside sg13g2 cells, whose pSD band runs from 1.76 um to 3.60 um past their sides, the first abutment run of ns_mux2i_gdi_1 failed pSD.b 20 times.
+     - high
+     - Every cell carries the kit's pSD band (template keys psd_band_bottom, psd_band_top, psd_side_overhang), drawn as a Magic mask hint on the derived pSD.
+     - signoff's abutment check on every drawn cell.
+   * - A Tcl error in the generator ends Magic with status 0
+     - Magic in batch mode prints a script error and exits 0, so make would take a half-drawn cell for a good one.
+     - high
+     - gen/make_cell.tcl runs under one catch and exits 1 with a line naming the file, and the Makefile also requires all three views.
+     - The template test in which the generator must exit 1 and write nothing.
    * - Second review, case 1: keeper_strength with the loop closed sees only the difference of the feedback currents
      - Held. With Z at vdd/2 the forward inverter output sits at 0.679 V, and keeper_too_strong reads 0.069 against 0.062 for the trial keeper, so the fault passes the 0.1 bound.
      - high

@@ -2,7 +2,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # magic renames the clock command
 set started [::tcl::clock::milliseconds]
 
+# a failed cell leaves nothing behind, not even its work folder
 proc stop {message} {
+    global work
+    if {[info exists work]} {
+        file delete -force $work
+    }
     puts stderr "make_cell: $message"
     exit 1
 }
@@ -30,7 +35,8 @@ if {[catch {template::read $template_file} values]} {
 }
 array set t $values
 
-set recipe $root/gen/cells/$cell.tcl
+set recipes [expr {[info exists env(RECIPES)] ? [file normalize $env(RECIPES)] : "$root/gen/cells"}]
+set recipe $recipes/$cell.tcl
 if {![file isfile $recipe]} {
     stop "$recipe: no recipe for $cell"
 }
@@ -51,7 +57,7 @@ cd $work
 drc off
 load $cell -silent
 if {[catch {source $recipe} message]} {
-    stop "$recipe: $message [lrange [split $::errorInfo \n] 0 6]"
+    stop "$recipe: $message"
 }
 select top cell
 
@@ -62,7 +68,7 @@ set count [drc list count total]
 if {$count != 0} {
     set errors [drc listall why]
     set first [lindex $errors 0]
-    set place [lmap value [lindex $errors 1 0] {format %.3f [expr {$value / 200.0}]}]
+    set place [lmap value [lindex $errors 1 0] {format %.3f $value}]
     stop "$recipe: Magic drc(full) finds $count errors, first '$first' at $place um"
 }
 

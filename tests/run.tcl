@@ -33,7 +33,7 @@ foreach suite [lsort [glob -nocomplain tests/*.test]] {
     }
     incr passed $pass
     set names [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output]
-    set names [lmap {line name} $names {set name}]
+    set names [lsort -unique [lmap {line name} $names {set name}]]
     foreach name $names {
         if {$name in $misses} {
             lappend missed $name

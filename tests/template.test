@@ -115,4 +115,26 @@ test template-generator-writes-nothing {make_cell exits non-zero, names the key 
         [llength [glob -nocomplain -directory $build -type f */*]]
 } -result {1 1 0}
 
+test generator-missing-recipe {make_cell stops on a cell with no recipe and names the file} -body {
+    set build [makeDirectory generator_recipe]
+    set status [catch {
+        exec env CELL=ns_nothing_1 BUILD=$build \
+            magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+            $root/gen/make_cell.tcl </dev/null 2>@1
+    } output]
+    set line [lsearch -inline [split $output \n] "make_cell:*"]
+    list $status [string match "*gen/cells/ns_nothing_1.tcl: no recipe*" $line]
+} -result {1 1}
+
+test generator-drc {make_cell stops on a cell that Magic's DRC flags, names the rule and writes no view} -body {
+    set build [makeDirectory generator_drc]
+    set status [catch {
+        exec env CELL=ns_mux2i_gdi_1 BUILD=$build RECIPES=$root/tests/cases/generator \
+            magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+            $root/gen/make_cell.tcl </dev/null 2>@1
+    } output]
+    set line [lsearch -inline [split $output \n] "make_cell:*"]
+    list $status [string match "*M1.a*" $line] [llength [glob -nocomplain -directory $build */*]]
+} -result {1 1 0}
+
 cleanupTests
