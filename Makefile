@@ -36,7 +36,7 @@ views: cells
 tests: extract | tools-tclsh
 	tclsh tests/run.tcl
 
-signoff: cells | tools-signoff
+signoff: cells | tools-signoff tools-ngspice
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG) > build/signoff.txt 2>&1; status=$$?; cat build/signoff.txt; \
