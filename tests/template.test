@@ -101,39 +101,35 @@ test template-missing-file {a missing template is refused} -body {
     refusal $scratch/no_such.tmpl ""
 } -result refused
 
+# one make_cell run in batch Magic with the given environment; its exit status and its make_cell line
+proc generate {settings} {
+    global root
+    set status [catch {
+        exec env {*}$settings \
+            magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+            $root/gen/make_cell.tcl </dev/null 2>@1
+    } output]
+    return [list $status [lsearch -inline [split $output \n] "make_cell:*"]]
+}
+
 # the generator stops on a bad template before it writes anything
 test template-generator-writes-nothing {make_cell exits non-zero, names the key and writes no view} -body {
     set build [makeDirectory generator_build]
     set template [edited off_grid]
-    set status [catch {
-        exec env CELL=ns_mux2i_gdi_1 TEMPLATE=$template BUILD=$build \
-            magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-            $root/gen/make_cell.tcl </dev/null 2>@1
-    } output]
-    set line [lsearch -inline [split $output \n] "make_cell:*"]
+    lassign [generate [list CELL=ns_mux2i_gdi_1 TEMPLATE=$template BUILD=$build]] status line
     list $status [string match "*$template: rail_width: *" $line] \
         [llength [glob -nocomplain -directory $build -type f */*]]
 } -result {1 1 0}
 
 test generator-missing-recipe {make_cell stops on a cell with no recipe and names the file} -body {
     set build [makeDirectory generator_recipe]
-    set status [catch {
-        exec env CELL=ns_nothing_1 BUILD=$build \
-            magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-            $root/gen/make_cell.tcl </dev/null 2>@1
-    } output]
-    set line [lsearch -inline [split $output \n] "make_cell:*"]
+    lassign [generate [list CELL=ns_nothing_1 BUILD=$build]] status line
     list $status [string match "*gen/cells/ns_nothing_1.tcl: no recipe*" $line]
 } -result {1 1}
 
 test generator-drc {make_cell stops on a cell that Magic's DRC flags, names the rule and writes no view} -body {
     set build [makeDirectory generator_drc]
-    set status [catch {
-        exec env CELL=ns_mux2i_gdi_1 BUILD=$build RECIPES=$root/tests/cases/generator \
-            magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-            $root/gen/make_cell.tcl </dev/null 2>@1
-    } output]
-    set line [lsearch -inline [split $output \n] "make_cell:*"]
+    lassign [generate [list CELL=ns_mux2i_gdi_1 BUILD=$build RECIPES=$root/tests/cases/generator]] status line
     list $status [string match "*M1.a*" $line] [llength [glob -nocomplain -directory $build */*]]
 } -result {1 1 0}
 
