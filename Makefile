@@ -4,7 +4,7 @@ endif
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/nest_slice.toml
 
-CELLS := ns_mux2i_gdi_1 ns_tap_1
+CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tap_1
 
 GENERATOR := gen/make_cell.tcl gen/template.tcl gen/draw.tcl gen/topology.tcl \
 	template/sg13g2.tmpl cells/topology.tsv

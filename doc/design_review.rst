@@ -109,3 +109,8 @@ Every finding is listed once below with the test or run that covers it. A test t
      - medium
      - Energy per transition integrates every source of the deck, supplies and input sources, less leakage and the load's CV^2.
      - Run ``tclsh benches/review/run.tcl gdifb_energy`` (2026-12-20). The characteriser step (order of work 3): the energy cross-check against CV^2 of a known load, on a GDI data or select arc.
+   * - A diffusion step beside a series gate is too short
+     - ns_tinv_1 shares one rail contact between its enable inverter (0.50 and 0.74 um) and its stack (0.74 and 1.00 um). With the step in diffusion width at the contact's centre, the wider diffusion reached only 0.19 um past the stack's enable gate, and Magic's drc(full) stopped the cell on Act.c (0.23 um).
+     - medium
+     - The step sits at the rail contact's left edge, 0.27 um from the stack gate and 0.11 um from the enable gate.
+     - The Magic drc(full) stop in gen/make_cell.tcl, and signoff's drc and lvs on ns_tinv_1.

@@ -49,16 +49,25 @@ proc draw::rails {width} {
 }
 
 # left edges of a row of diffusion contacts (c) and gates (g) on one strip,
-# starting at the strip's left end x
+# starting at the strip's left end x; a number widens the next space by that much
 proc draw::walk {x elements} {
     global t
     set lefts {}
     set x [expr {$x + $t(contact_diffusion_enclosure)}]
     set previous ""
+    set extra 0
     foreach element $elements {
-        if {$previous ne ""} {
+        if {[string is double -strict $element]} {
+            set extra [expr {$extra + $element}]
+            continue
+        }
+        if {$previous eq "g" && $element eq "g"} {
+            set x [expr {$x + $t(gate_space)}]
+        } elseif {$previous ne ""} {
             set x [expr {$x + $t(contact_gate_space)}]
         }
+        set x [expr {$x + $extra}]
+        set extra 0
         lappend lefts $x
         set x [expr {$x + ($element eq "c" ? $t(contact_size) : $t(gate_length))}]
         set previous $element
@@ -67,13 +76,18 @@ proc draw::walk {x elements} {
     return $lefts
 }
 
-# y extent of a device of width w in the N or P band
-proc draw::band {kind w} {
+# y extent of a device of width w in the N or P band, against the band's bottom or top edge
+proc draw::band {kind w {align bottom}} {
     global t
-    if {$kind eq "n"} {
-        return [list $t(ndiff_bottom) [expr {$t(ndiff_bottom) + $w}]]
+    set bottom $t(${kind}diff_bottom)
+    set top $t(${kind}diff_top)
+    if {$w > $top - $bottom + 1e-9} {
+        error [format "a %s device of width %.3f does not fit between %.3f and %.3f" $kind $w $bottom $top]
     }
-    return [list $t(pdiff_bottom) [expr {$t(pdiff_bottom) + $w}]]
+    if {$align eq "top"} {
+        return [list [expr {$top - $w}] $top]
+    }
+    return [list $bottom [expr {$bottom + $w}]]
 }
 
 proc draw::diffusion {kind x1 x2 y1 y2} {

@@ -27,6 +27,7 @@ namespace eval template {
         contact_size length
         contact_diffusion_enclosure length
         contact_gate_space length
+        gate_space length
         gate_length length
         gate_extension length
         diffusion_space length
@@ -45,12 +46,17 @@ namespace eval template {
         metal2_track_a0 metal2_track
         metal2_track_a1 metal2_track
         metal2_track_out metal2_track
+        metal2_track_a metal2_track
+        metal2_track_z metal2_track
         metal3_track_s metal3_track
+        metal3_track_te_b metal3_track
         metal3_end length
         metal4_strap_vdd column
         metal4_strap_vss column
         metal4_strap_width length
         cell_width_ns_mux2i_gdi_1 width
+        cell_width_ns_mux2_tg_1 width
+        cell_width_ns_tinv_1 width
         cell_width_ns_tap_1 width
     }
 }

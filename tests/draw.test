@@ -1,0 +1,45 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source $root/gen/template.tcl
+source $root/gen/draw.tcl
+array set t [template::read $root/template/sg13g2.tmpl]
+
+proc rounded {values} {
+    lmap value $values {format %.3f $value}
+}
+
+test draw-walk-contact-gate {a contact, a gate and a contact keep contact_gate_space between them} -body {
+    rounded [draw::walk 0.15 {c g c}]
+} -result {0.220 0.490 0.730 0.960}
+
+test draw-walk-series-gates {two gates with no contact between them keep gate_space} -body {
+    rounded [draw::walk 0.15 {c g g c}]
+} -result {0.220 0.490 0.800 1.040 1.270}
+
+test draw-walk-extra {a number widens only the space that follows it} -body {
+    rounded [draw::walk 0.15 {c g 0.035 c g c}]
+} -result {0.220 0.490 0.765 1.035 1.275 1.505}
+
+test draw-band-bottom {a device sits on the band's bottom edge by default} -body {
+    rounded [draw::band p 0.74]
+} -result {2.060 2.800}
+
+test draw-band-top {a device can sit against the band's top edge} -body {
+    rounded [draw::band p 1.00 top]
+} -result {2.300 3.300}
+
+test draw-band-full {a device as wide as the band fits} -body {
+    rounded [draw::band n [expr {$t(ndiff_top) - $t(ndiff_bottom)}]]
+} -result {0.480 1.440}
+
+test draw-band-past {a device one grid step wider than the band is refused} -body {
+    draw::band n [expr {$t(ndiff_top) - $t(ndiff_bottom) + $t(grid)}]
+} -returnCodes error -match glob -result {a n device of width 0.965 does not fit*}
+
+test draw-band-past-top {the top alignment refuses the same width} -body {
+    draw::band p [expr {$t(pdiff_top) - $t(pdiff_bottom) + $t(grid)}] top
+} -returnCodes error -match glob -result {a p device of width 1.245 does not fit*}
+
+cleanupTests

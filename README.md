@@ -7,9 +7,11 @@ nest-slice is a library of bit-sliced datapath cells for IHP SG13G2: GDI and tra
 | cell | function | devices | width (columns of 0.48 um) | nearest kit cell |
 |---|---|---|---|---|
 | ns_mux2i_gdi_1 | Y = !(S ? A1 : A0), a modified GDI cell and a restoring inverter | 4 | 5 | sg13g2_mux2_1 |
+| ns_mux2_tg_1 | X = S ? A1 : A0, a select inverter, two transmission gates and a two-stage output buffer | 10 | 10 | sg13g2_mux2_1 |
+| ns_tinv_1 | Z = TE_B ? z : !A, an enable inverter and a stacked inverter | 6 | 5 | sg13g2_einvn_2 |
 | ns_tap_1 | slice end and tap, rails stitched to Metal4 straps | 0 | 3 | none |
 
-Data pins (A0, A1, Y) are on Metal2 on the template's horizontal tracks, the select S is on Metal3 on its vertical track, and VDD and VSS are the Metal1 rails. Device sizes and their reasons are in cells/topology.tsv. Everything not built yet is listed in signoff/pending.
+Data pins (A0, A1, A, Y, X, Z) are on Metal2 on the template's horizontal tracks, the select S and the enable TE_B are on Metal3 on their vertical tracks, and VDD and VSS are the Metal1 rails. In ns_mux2_tg_1 the two transmission gates share their select columns, so A0 and A1 change bands between the outer columns. A1 rises on Metal2 at the right column and A0 falls one column further right, which lets both stay on one Metal2 layer. Device sizes and their reasons are in cells/topology.tsv. Everything not built yet is listed in signoff/pending.
 
 ## Use
 
@@ -18,7 +20,7 @@ The tools are Magic 8.3, ngspice 45, Tcl 8.6 and `signoff`, with the kit under $
     make
     make test
 
-`make` draws every cell into build/ (build/mag, build/lef, build/gds). `make test` runs the project's tcltest suites (the template reader and the device counts, on the netlists that `signoff extract` writes) and then `signoff run signoff/nest_slice.toml`, and prints signoff/pending first. `make views` copies the built .mag and LEF files into mag/ and lef/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
+`make` draws every cell into build/ (build/mag, build/lef, build/gds). `make test` runs the project's tcltest suites (the template reader, the generator's strip and band arithmetic and the device counts, on the netlists that `signoff extract` writes) and then `signoff run signoff/nest_slice.toml`, and prints signoff/pending first. `make views` copies the built .mag and LEF files into mag/ and lef/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
 
 ## Sign-off
 
