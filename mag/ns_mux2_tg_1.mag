@@ -235,10 +235,10 @@ rect 291 484 292 524
 rect 250 475 255 484
 rect 75 352 117 362
 rect 75 320 85 352
-rect 75 288 117 320
-rect 75 248 76 288
-rect 116 248 117 288
-rect 75 239 117 248
+rect 75 301 117 320
+rect 75 261 76 301
+rect 116 261 117 301
+rect 75 252 117 261
 rect 44 182 76 192
 rect 44 44 76 110
 rect 153 182 185 426
@@ -247,10 +247,10 @@ rect 255 416 287 426
 rect 459 546 491 556
 rect 250 352 321 362
 rect 250 320 289 352
-rect 250 288 321 320
-rect 250 248 251 288
-rect 291 248 321 288
-rect 250 239 321 248
+rect 250 301 321 320
+rect 250 261 251 301
+rect 291 261 321 301
+rect 250 252 321 261
 rect 357 352 389 426
 rect 446 440 459 441
 rect 561 546 593 712
@@ -315,8 +315,8 @@ rect 0 -44 960 -16
 rect 251 484 255 524
 rect 255 484 287 524
 rect 287 484 291 524
-rect 76 248 116 288
-rect 251 248 291 288
+rect 76 261 116 301
+rect 251 261 291 301
 rect 455 426 459 440
 rect 459 426 491 440
 rect 491 426 495 440
@@ -333,11 +333,11 @@ rect 291 484 597 524
 rect 251 475 291 484
 rect 446 400 455 440
 rect 495 400 504 440
-rect 76 288 116 297
-rect 251 288 291 297
-rect 116 248 251 288
-rect 76 239 116 248
-rect 251 239 291 248
+rect 76 301 116 310
+rect 251 301 291 310
+rect 116 261 251 301
+rect 76 252 116 261
+rect 251 252 291 261
 rect 251 188 291 197
 rect 455 188 495 400
 rect 557 272 597 484
@@ -349,10 +349,10 @@ rect 597 232 606 272
 rect 291 148 495 188
 rect 251 139 291 148
 << via2 >>
-rect 76 248 116 288
+rect 76 261 116 301
 << metal3 >>
-rect 76 288 116 735
-rect 76 21 116 248
+rect 76 301 116 735
+rect 76 21 116 261
 << labels >>
 rlabel metal2 759 316 903 356 0 X
 port 1 nsew signal output

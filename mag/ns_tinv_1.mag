@@ -24,10 +24,10 @@ rect 124 110 146 182
 rect 178 110 200 182
 rect 124 96 200 110
 rect 226 96 262 244
-rect 288 230 421 244
-rect 288 110 375 230
-rect 407 110 421 230
-rect 288 96 421 110
+rect 288 230 395 244
+rect 288 110 349 230
+rect 381 110 395 230
+rect 288 96 395 110
 << pdiff >>
 rect 30 646 98 660
 rect 30 526 44 646
@@ -39,18 +39,18 @@ rect 178 526 200 646
 rect 124 512 200 526
 rect 146 460 200 512
 rect 226 460 262 660
-rect 288 646 421 660
-rect 288 474 375 646
-rect 407 474 421 646
-rect 288 460 421 474
+rect 288 646 395 660
+rect 288 474 349 646
+rect 381 474 395 646
+rect 288 460 395 474
 << ndiffc >>
 rect 44 110 76 182
 rect 146 110 178 182
-rect 375 110 407 230
+rect 349 110 381 230
 << pdiffc >>
 rect 44 526 76 646
 rect 146 526 178 646
-rect 375 474 407 646
+rect 349 474 381 646
 << psubdiff >>
 rect 0 16 480 30
 rect 0 -16 32 16
@@ -122,14 +122,14 @@ rect 0 712 480 740
 rect 44 646 76 656
 rect 44 304 76 526
 rect 146 646 178 712
-rect 375 646 407 656
-rect 362 608 375 609
-rect 407 608 420 609
-rect 362 568 371 608
-rect 411 568 420 608
-rect 362 567 375 568
+rect 349 646 381 656
+rect 336 608 349 609
+rect 381 608 394 609
+rect 336 568 345 608
+rect 385 568 394 608
+rect 336 567 349 568
 rect 146 516 178 526
-rect 407 567 420 568
+rect 381 567 394 568
 rect 112 404 221 410
 rect 112 400 172 404
 rect 144 368 172 400
@@ -142,7 +142,7 @@ rect 44 182 76 272
 rect 180 262 212 272
 rect 276 304 308 314
 rect 276 197 308 272
-rect 375 230 407 474
+rect 349 230 381 474
 rect 44 100 76 110
 rect 146 182 178 192
 rect 271 188 313 197
@@ -150,7 +150,7 @@ rect 271 148 272 188
 rect 312 148 313 188
 rect 271 139 313 148
 rect 146 44 178 110
-rect 375 100 407 110
+rect 349 100 381 110
 rect 0 16 480 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -160,14 +160,14 @@ rect 352 -16 416 16
 rect 448 -16 480 16
 rect 0 -44 480 -16
 << via1 >>
-rect 371 568 375 608
-rect 375 568 407 608
-rect 407 568 411 608
+rect 345 568 349 608
+rect 349 568 381 608
+rect 381 568 385 608
 rect 172 364 212 404
 rect 272 148 312 188
 << metal2 >>
-rect 276 568 371 608
-rect 411 568 420 608
+rect 250 568 345 608
+rect 385 568 394 608
 rect 172 404 212 456
 rect 163 364 172 404
 rect 212 364 221 404
@@ -184,7 +184,7 @@ rect 163 364 172 404
 rect 212 364 221 404
 rect 172 21 212 364
 << labels >>
-rlabel metal2 276 568 420 608 0 Z
+rlabel metal2 250 568 394 608 0 Z
 port 1 nsew signal output
 rlabel metal2 177 148 321 188 0 A
 port 2 nsew signal input

@@ -5,7 +5,6 @@ draw::rails $width
 set contact $t(contact_size)
 set half_contact [expr {$contact / 2.0}]
 set enclosure $t(contact_diffusion_enclosure)
-set pad $t(poly_contact_enclosure)
 set via_half [expr {$t(via_size) / 2.0}]
 set via_side [expr {$via_half + $t(via_metal1_side)}]
 set via_along [expr {$via_half + $t(via_end)}]
@@ -96,7 +95,7 @@ draw::rect m1 $x_mb $y_row_contact [expr {$x_mb_contact + $contact}] [expr {$y_r
 
 # S: contacts on both S gates, hanging left, joined by Metal2 over the SB column;
 # the via stack from the Metal3 track lands below the select gate's contact
-set y_select_bar [expr {$y_row_contact - $t(contact_size) - $via_half}]
+set y_select_bar [expr {$y_row_contact - $t(metal1_contact_end) - $via_along}]
 set x_gate_s_contact [expr {$x_node - $t(metal1_space) - $contact}]
 set x_select_contact [expr {$x_sb - $t(metal1_space) - $contact}]
 draw::poly_contact $x_gate_s_contact $y_row_contact v

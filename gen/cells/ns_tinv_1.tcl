@@ -4,13 +4,12 @@ draw::rails $width
 
 set contact $t(contact_size)
 set half_contact [expr {$contact / 2.0}]
-set enclosure $t(contact_diffusion_enclosure)
 set pad_half [expr {$t(via_size) / 2.0 + $t(via_metal1_side)}]
 set via_along [expr {$t(via_size) / 2.0 + $t(via_end)}]
 
-# the A contact hangs right of its gate with its Via1 beside it, so Z keeps metal1_space from that via
+# the A contact hangs right of its gate with its Via1 below it, and Z keeps metal1_space from that via
 set a_room [expr {$t(poly_contact_enclosure) + $half_contact + $pad_half + $t(metal1_space) \
-    - $t(contact_gate_space)}]
+    - $t(gate_length) - $t(contact_gate_space)}]
 
 # columns: TE, TE_B gate, rail shared by both inverters, stack gates (enable, A), Z
 lassign [draw::walk $t(diffusion_side) [list c g c g g $a_room c]] \
