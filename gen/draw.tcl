@@ -61,6 +61,9 @@ proc draw::walk {x elements} {
             set extra [expr {$extra + $element}]
             continue
         }
+        if {$element ni {c g}} {
+            error "strip element '$element' is not c, g or a length"
+        }
         if {$previous eq "g" && $element eq "g"} {
             set x [expr {$x + $t(gate_space)}]
         } elseif {$previous ne ""} {
@@ -83,6 +86,9 @@ proc draw::band {kind w {align bottom}} {
     set top $t(${kind}diff_top)
     if {$w > $top - $bottom + 1e-9} {
         error [format "a %s device of width %.3f does not fit between %.3f and %.3f" $kind $w $bottom $top]
+    }
+    if {$align ni {bottom top}} {
+        error "band alignment '$align' is not bottom or top"
     }
     if {$align eq "top"} {
         return [list [expr {$top - $w}] $top]

@@ -42,4 +42,12 @@ test draw-band-past-top {the top alignment refuses the same width} -body {
     draw::band p [expr {$t(pdiff_top) - $t(pdiff_bottom) + $t(grid)}] top
 } -returnCodes error -match glob -result {a p device of width 1.245 does not fit*}
 
+test draw-walk-garbled {an element that is not c, g or a length is refused} -body {
+    draw::walk 0.15 {c x c}
+} -returnCodes error -result {strip element 'x' is not c, g or a length}
+
+test draw-band-garbled {an alignment other than bottom or top is refused} -body {
+    draw::band n 0.74 middle
+} -returnCodes error -result {band alignment 'middle' is not bottom or top}
+
 cleanupTests

@@ -52,11 +52,11 @@ set lower_pad_top [expr {$lower_contact + $contact + $t(poly_contact_enclosure)}
 set bridge_bottom [expr {$lower_pad_top + $t(gate_space)}]
 set upper_contact [expr {$bridge_bottom + $t(poly_contact_enclosure)}]
 set bridge_top [expr {$upper_contact + $contact + $t(poly_contact_enclosure)}]
-draw::rect poly $x_enable $gate_bottom [expr {$x_enable + $t(gate_length)}] $gate_top
+draw::gate $x_enable $stack_bottom(n) $stack_top(p)
 draw::rect poly $x_stack_enable $gate_bottom $stack_right $lower_pad_top
 draw::rect poly $x_enable $bridge_bottom $stack_right $bridge_top
 draw::rect poly $x_stack_enable $bridge_bottom $stack_right $gate_top
-draw::rect poly $x_a $gate_bottom [expr {$x_a + $t(gate_length)}] $gate_top
+draw::gate $x_a $stack_bottom(n) $stack_top(p)
 
 # TE_B up to its Metal3 track, the via stack clear of the TE column
 set x_upper_contact [expr {$x_te + $contact + $t(metal1_space)}]
