@@ -6,10 +6,11 @@ CONFIG := signoff/nest_slice.toml
 
 CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tap_1
 
-GENERATOR := gen/make_cell.tcl gen/template.tcl gen/draw.tcl gen/topology.tcl \
+GENERATOR := gen/make_cell.tcl gen/template.tcl gen/draw.tcl gen/topology.tcl gen/lef.tcl \
 	template/sg13g2.tmpl cells/topology.tsv
 
-.PHONY: all cells extract views test tests signoff clean tools-magic tools-signoff tools-tclsh
+.PHONY: all cells extract views test tests signoff clean \
+	tools-magic tools-signoff tools-tclsh tools-ngspice tools-klayout tools-patch
 .DELETE_ON_ERROR:
 
 all: cells
@@ -20,7 +21,7 @@ tools-%:
 
 cells: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-build/gds/%.gds: gen/cells/%.tcl $(GENERATOR) | tools-magic
+build/gds/%.gds: gen/cells/%.tcl cells/%.spice $(GENERATOR) | tools-magic
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) gen/make_cell.tcl </dev/null
 	@test -f build/mag/$*.mag -a -f build/lef/$*.lef -a -f $@
 
@@ -33,7 +34,7 @@ views: cells
 	cp $(foreach cell,$(CELLS),build/mag/$(cell).mag) mag/
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 
-tests: extract | tools-tclsh
+tests: extract | tools-tclsh tools-magic tools-klayout tools-patch
 	tclsh tests/run.tcl
 
 signoff: cells | tools-signoff tools-ngspice

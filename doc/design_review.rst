@@ -114,3 +114,38 @@ Every finding is listed once below with the test or run that covers it. A test t
      - medium
      - The step sits at the rail contact's left edge, 0.27 um from the stack gate and 0.11 um from the enable gate.
      - The Magic drc(full) stop in gen/make_cell.tcl, and signoff's drc and lvs on ns_tinv_1.
+   * - The LEF has no cuts
+     - A place-and-route probe of ns_mux2i_gdi_1 among kit flip-flops put the router's Via2 beside the cell's own on S (V2.a, V2.b, M3.c1), and with that cut declared its Via1 beside the undeclared Via1 cuts of S, A0, A1 and Y.
+     - high
+     - gen/make_cell.tcl reads every Via1, Via2 and Via3 cut from Magic's GDS output layers and adds it to the port of the pin whose metal covers it, or to OBS.
+     - tests/grid.test (the LEF's cuts equal the GDS's on every drawn cell) and tests/lef.test.
+   * - Metal3 lines end too close to the bit edge
+     - Under a TopMetal1 stripe the platform's grid puts a Metal3 pad 0.100 um into the row on each rail, 0.005 um from S (M3.b).
+     - high
+     - metal3_end is 0.31 um, the grid's Metal3 reach plus metal_space, and the template reader refuses less. Metal2 tracks keep 0.355 um in the same way.
+     - tests/template.test (metal3_end_short, metal2_track_near_bottom, metal2_track_near_top) and tests/grid.test on every drawn cell.
+   * - Tap straps short VDD to VSS under the power grid
+     - Each ns_tap_1 strap ran the full 3.78 um and ended over the other net's rail, where the grid's Metal4 pad overlapped it in 34 of 192 taps of a routed probe, with neither the router nor the kit's DRC reporting it.
+     - high
+     - Each strap runs from its own rail to 0.355 um short of the other, and each via stack stands 0.5 um off its rail, so its pads and cuts keep metal_space and cut_space from the grid's on the same rail.
+     - tests/grid.test on ns_tap_1 with the cases strap_one_step_longer and cut_one_step_closer, and signoff's drc and lvs.
+   * - Tap stubs cross the cell's top and bottom edges
+     - ns_tap_1's Metal2 and Metal3 stubs reached 0.355 um past the cell, because their reach pointed outward, and a cell in the next row at the same x overlapped them.
+     - high
+     - The pads run from the via stack away from the rail.
+     - tests/views.test (no shape but rails, tap strips, NWell and implants outside any built cell, and a planted case).
+   * - The committed .mag loses the pSD band
+     - Magic 8.3.629 saves a mask hint set by the property command with no value, so a .mag reloaded and written as GDS had the pSD notch that failed abutment before.
+     - high
+     - draw::rails records the band in internal units and gen/make_cell.tcl writes it into the saved .mag.
+     - tests/views.test (a reloaded .mag against the GDS by XOR on every layer, and a planted case with the line dropped).
+   * - The template reader accepts values that fail beside kit cells
+     - tap_contact_pitch 0.47 or 0.50, nwell_bottom 1.745, Metal4 straps past the tap cell's side, gate_length 0.14 and an odd ndiff_top plus pdiff_bottom passed the reader and Magic's DRC but failed the kit's deck, lvs or the grid.
+     - medium
+     - Limits between keys in the reader, each with its reason, and gen/make_cell.tcl holds gate_length to the schematic's device length.
+     - tests/template.test, a case one step past each limit.
+   * - Template keys read but never drawn
+     - A changed pdiff_top, poly_contact_diffusion_space, metal1_width or metal_space gave a byte-identical .mag.
+     - low
+     - draw::band uses pdiff_top, ns_tinv_1 places its lower gate contacts by poly_contact_diffusion_space, draw::rect bounds every metal by metal1_width or metal_width, and ns_tap_1 uses metal_space for its stand-off.
+     - tests/keys.test (every key but the fixed ones is read while drawing, and a planted case).

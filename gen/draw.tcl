@@ -1,13 +1,25 @@
 namespace eval draw {
     variable ports {}
+    # mask hints in the cell's internal units, as the .mag must carry them
+    variable hints {}
+    variable least_width {m1 metal1_width m2 metal_width m3 metal_width m4 metal_width}
 }
 
 proc draw::um {value} {
     return [format %.3fum $value]
 }
 
-# magic reads the command name, so the fully qualified ::paint fails
+# magic reads the command name, so the fully qualified ::paint fails;
+# a metal narrower than its layer's minimum width is refused before Magic's DRC sees it
 proc draw::rect {layer x1 y1 x2 y2} {
+    global t
+    variable least_width
+    if {[dict exists $least_width $layer]} {
+        set key [dict get $least_width $layer]
+        if {min($x2 - $x1, $y2 - $y1) < $t($key) - 1e-9} {
+            error [format "%s rectangle %.3f %.3f %.3f %.3f is narrower than %s" $layer $x1 $y1 $x2 $y2 $key]
+        }
+    }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     magic::paint $layer
 }
@@ -44,8 +56,14 @@ proc draw::rails {width} {
         [expr {$width + $t(nwell_side_overhang)}] [expr {$pitch + $t(nwell_top_overhang)}]
 
     # magic has no pSD layer to paint, but ORs a mask hint into the pSD it derives
-    property MASKHINTS_PSD [format "%.3f %.3f %.3f %.3f" -$t(psd_side_overhang) $t(psd_band_bottom) \
-        [expr {$width + $t(psd_side_overhang)}] $t(psd_band_top)]
+    variable hints
+    box [um -$t(psd_side_overhang)] [um $t(psd_band_bottom)] \
+        [um [expr {$width + $t(psd_side_overhang)}]] [um $t(psd_band_top)]
+    property MASKHINTS_PSD [box values]
+    set units [units]
+    units internal
+    dict set hints PSD [box values]
+    units {*}$units
 }
 
 # left edges of a row of diffusion contacts (c) and gates (g) on one strip,

@@ -29,6 +29,7 @@ set build [file normalize $build]
 source $root/gen/template.tcl
 source $root/gen/draw.tcl
 source $root/gen/topology.tcl
+source $root/gen/lef.tcl
 
 if {[catch {template::read $template_file} values]} {
     stop $values
@@ -47,6 +48,17 @@ if {[catch {topology::sizes $root/cells/topology.tsv $cell} sizes]} {
     stop $sizes
 }
 array set size $sizes
+
+# the layout draws every gate at the schematic's length
+set schematic $root/cells/$cell.spice
+if {[catch {topology::lengths $schematic $cell} lengths]} {
+    stop $lengths
+}
+foreach length $lengths {
+    if {abs($length - $t(gate_length)) > 1e-9} {
+        stop "$template_file: gate_length: $t(gate_length) is not the length $length of the devices in $schematic"
+    }
+}
 
 # views go to a folder of their own first, and into build/ only when all three are written
 set work [file join $build tmp $cell.[pid]]
@@ -77,11 +89,30 @@ gds datestamp 0
 gds write $cell.gds
 lef write $cell.lef
 
+# cuts as the GDS has them, for the LEF
+set cuts {}
+foreach {layer name} {VIA1 Via1 VIA2 Via2 VIA3 Via3} {
+    feedback clear
+    select top cell
+    cif see $layer
+    for {set index 1} {$index <= [feedback count]} {incr index} {
+        feedback find $index
+        lappend cuts [list $name {*}[box values]]
+    }
+}
+feedback clear
+
 # the .mag carries the time of writing, which would make every rebuild differ
 set channel [open $cell.mag r]
 set text [read $channel]
 close $channel
 regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text
+# magic 8.3.629 saves a mask hint set by command without its value
+dict for {name value} $draw::hints {
+    if {[regsub -all -line "^string MASKHINTS_$name\$" $text "string MASKHINTS_$name $value" text] != 1} {
+        stop "$cell.mag: no empty MASKHINTS_$name line to fill"
+    }
+}
 regsub {^magic\n} $text "magic\n# written by gen/make_cell.tcl from gen/cells/$cell.tcl and template/sg13g2.tmpl\n" text
 set channel [open $cell.mag w]
 puts -nonewline $channel $text
@@ -92,7 +123,7 @@ set text [read $channel]
 close $channel
 set channel [open $cell.lef w]
 puts $channel "# written by gen/make_cell.tcl from gen/cells/$cell.tcl and template/sg13g2.tmpl"
-puts -nonewline $channel $text
+puts -nonewline $channel [lef::add_cuts $text $cuts]
 close $channel
 
 foreach {view extension} {mag mag lef lef gds gds} {

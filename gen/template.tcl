@@ -51,6 +51,10 @@ namespace eval template {
         metal3_track_s metal3_track
         metal3_track_te_b metal3_track
         metal3_end length
+        power_grid_pad_reach length
+        power_grid_metal3_reach length
+        power_grid_cut_reach length
+        cut_space length
         metal4_strap_vdd column
         metal4_strap_vss column
         metal4_strap_width length
@@ -59,6 +63,9 @@ namespace eval template {
         cell_width_ns_tinv_1 width
         cell_width_ns_tap_1 width
     }
+
+    # the NWell edge of sg13g2_stdcell's cells
+    variable kit_nwell_bottom 1.75
 }
 
 proc template::fail {file key message} {
@@ -160,5 +167,58 @@ proc template::read {file} {
             }
         }
     }
+    cross_check $file $values
     return $values
+}
+
+# limits between keys, each from a kit rule met beside kit cells or under a block's power grid
+proc template::cross_check {file values} {
+    variable kit_nwell_bottom
+    dict with values {}
+    set small 1e-9
+
+    foreach {key expected} [list tap_contact_pitch $column_unit tap_contact_offset [expr {$column_unit / 2.0}]] {
+        if {abs([dict get $values $key] - $expected) > $small} {
+            fail $file $key "must be $expected, so tap contacts meet the kit rows' at [expr {$column_unit / 2.0}] + $column_unit k (CntB.a1)"
+        }
+    }
+    if {abs($nwell_bottom - $kit_nwell_bottom) > $small} {
+        fail $file nwell_bottom "$nwell_bottom is not $kit_nwell_bottom, the kit cells' NWell edge, so a neighbour's well would leave a notch (NW.b)"
+    }
+    if {![on_grid [expr {($ndiff_top + $pdiff_bottom) / 2.0}] $grid]} {
+        fail $file pdiff_bottom "ndiff_top plus pdiff_bottom is an odd number of grid steps, so gate contacts midway between the bands fall off the grid"
+    }
+
+    # clear of the power grid's pads on the rails
+    if {$metal3_end < $power_grid_metal3_reach + $metal_space - $small} {
+        fail $file metal3_end "$metal3_end is closer to a bit edge than the power grid's Metal3 pads plus metal_space (M3.b)"
+    }
+    set clearance [expr {$power_grid_pad_reach + $metal_space}]
+    foreach key [lsort [dict keys $values metal2_track_*]] {
+        if {$key eq "metal2_track_pitch"} {
+            continue
+        }
+        set track [dict get $values $key]
+        if {$track - $metal_width / 2.0 < $clearance - $small || $track + $metal_width / 2.0 > $bit_pitch - $clearance + $small} {
+            fail $file $key "a Metal2 line on $track comes within $clearance of a bit edge, too close to the power grid's pads (M2.b)"
+        }
+    }
+
+    # tap cell straps and their via stacks
+    if {$metal4_strap_width < $metal_width - $small} {
+        fail $file metal4_strap_width "$metal4_strap_width is narrower than metal_width (M4.a)"
+    }
+    set stack [expr {$via_size / 2.0 + $via_metal1_side}]
+    foreach key {metal4_strap_vdd metal4_strap_vss} {
+        set strap [dict get $values $key]
+        if {$strap - $metal4_strap_width / 2.0 < $metal_space / 2.0 - $small
+                || $strap + $metal4_strap_width / 2.0 > $cell_width_ns_tap_1 - $metal_space / 2.0 + $small
+                || $strap - $stack < $metal1_space / 2.0 - $small
+                || $strap + $stack > $cell_width_ns_tap_1 - $metal1_space / 2.0 + $small} {
+            fail $file $key "the strap at $strap or its via stack reaches within half a space of the tap cell's sides (M1.b, M4.b)"
+        }
+    }
+    if {abs($metal4_strap_vdd - $metal4_strap_vss) < $metal4_strap_width + $metal_space - $small} {
+        fail $file metal4_strap_vss "the two straps are closer than metal_width plus metal_space (M4.b)"
+    }
 }

@@ -50,8 +50,8 @@ proc topology::sizes {file cell} {
     return $sizes
 }
 
-# sg13 devices inside one .subckt of a SPICE file, continuation lines joined
-proc topology::device_count {file cell} {
+# sg13 device lines inside one .subckt of a SPICE file, continuation lines joined
+proc topology::devices {file cell} {
     if {![file isfile $file]} {
         error "$file: missing"
     }
@@ -62,7 +62,7 @@ proc topology::device_count {file cell} {
 
     set inside 0
     set found 0
-    set count 0
+    set devices {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -70,12 +70,11 @@ proc topology::device_count {file cell} {
             set inside 1
             set found 1
         } elseif {$inside && $first eq ".ends"} {
-            set inside 0
-            return $count
+            return $devices
         } elseif {$inside && [string index $first 0] in {x m}} {
             set models [lsearch -all -inline -regexp $words {^sg13_(lv|hv)_(nmos|pmos)$}]
             if {[llength $models] == 1} {
-                incr count
+                lappend devices $words
             }
         }
     }
@@ -83,6 +82,24 @@ proc topology::device_count {file cell} {
         error "$file: no .subckt $cell"
     }
     error "$file: .subckt $cell has no .ends"
+}
+
+proc topology::device_count {file cell} {
+    return [llength [devices $file $cell]]
+}
+
+# gate length of every device of one .subckt, in um
+proc topology::lengths {file cell} {
+    set lengths {}
+    foreach words [devices $file $cell] {
+        set parameter [lsearch -inline -regexp $words {^[lL]=}]
+        if {![regexp {^[lL]=([0-9.]+(?:[eE][-+]?[0-9]+)?)(u?)$} $parameter -> value micro]
+                || ![string is double -strict $value]} {
+            error "$file: $cell: device [lindex $words 0] has no gate length l= in um or m"
+        }
+        lappend lengths [expr {$micro eq "u" ? double($value) : $value * 1e6}]
+    }
+    return $lengths
 }
 
 # the schematic's and the extracted netlist's device counts against the topology table

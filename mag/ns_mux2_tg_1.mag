@@ -351,8 +351,8 @@ rect 251 139 291 148
 << via2 >>
 rect 76 261 116 301
 << metal3 >>
-rect 76 301 116 735
-rect 76 21 116 261
+rect 76 301 116 694
+rect 76 62 116 261
 << labels >>
 rlabel metal2 759 316 903 356 0 X
 port 1 nsew signal output
@@ -360,7 +360,7 @@ rlabel metal2 251 484 597 524 0 A0
 port 2 nsew signal input
 rlabel metal2 251 148 495 188 0 A1
 port 3 nsew signal input
-rlabel metal3 76 21 116 735 0 S
+rlabel metal3 76 62 116 694 0 S
 port 4 nsew signal input
 rlabel metal1 0 712 960 800 0 VDD
 port 5 nsew power bidirectional
@@ -371,5 +371,5 @@ string FIXED_BBOX 0 0 960 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD
+string MASKHINTS_PSD -14 352 974 720
 << end >>

@@ -190,8 +190,8 @@ rect 40 139 80 148
 << via2 >>
 rect 76 330 116 370
 << metal3 >>
-rect 76 370 116 735
-rect 76 21 116 330
+rect 76 370 116 694
+rect 76 62 116 330
 << labels >>
 rlabel metal2 296 316 440 356 0 Y
 port 1 nsew signal output
@@ -199,7 +199,7 @@ rlabel metal2 40 484 184 524 0 A0
 port 2 nsew signal input
 rlabel metal2 40 148 184 188 0 A1
 port 3 nsew signal input
-rlabel metal3 76 21 116 735 0 S
+rlabel metal3 76 62 116 694 0 S
 port 4 nsew signal input
 rlabel metal1 0 712 480 800 0 VDD
 port 5 nsew power bidirectional
@@ -210,5 +210,5 @@ string FIXED_BBOX 0 0 480 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD
+string MASKHINTS_PSD -14 352 494 720
 << end >>

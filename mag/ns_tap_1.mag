@@ -33,64 +33,62 @@ rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
 rect 256 740 288 772
-rect 0 732 288 740
-rect 0 712 76 732
-rect 75 692 76 712
-rect 116 712 288 732
-rect 116 692 117 712
-rect 75 683 117 692
-rect 171 64 213 73
-rect 171 44 172 64
-rect 0 24 172 44
-rect 212 44 213 64
-rect 212 24 288 44
-rect 0 16 288 24
+rect 0 712 288 740
+rect 75 676 117 712
+rect 75 636 76 676
+rect 116 636 117 676
+rect 75 627 117 636
+rect 171 120 213 129
+rect 171 80 172 120
+rect 212 80 213 120
+rect 171 44 213 80
+rect 0 16 288 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
 rect 256 -16 288 16
 rect 0 -44 288 -16
 << via1 >>
-rect 76 692 116 732
-rect 172 24 212 64
+rect 76 636 116 676
+rect 172 80 212 120
 << metal2 >>
-rect 76 732 116 827
-rect 76 683 116 692
-rect 172 64 212 73
-rect 172 -71 212 24
+rect 76 676 116 685
+rect 76 541 116 636
+rect 172 120 212 215
+rect 172 71 212 80
 << via2 >>
-rect 76 692 116 732
-rect 172 24 212 64
+rect 76 636 116 676
+rect 172 80 212 120
 << metal3 >>
-rect 76 732 116 827
-rect 76 683 116 692
-rect 172 64 212 73
-rect 172 -71 212 24
+rect 76 676 116 685
+rect 76 541 116 636
+rect 172 120 212 215
+rect 172 71 212 80
 << via3 >>
-rect 76 692 116 732
-rect 172 24 212 64
+rect 76 636 116 676
+rect 172 80 212 120
 << metal4 >>
-rect 72 732 120 756
-rect 72 692 76 732
-rect 116 692 120 732
-rect 72 0 120 692
-rect 168 64 216 756
-rect 168 24 172 64
-rect 212 24 216 64
-rect 168 0 216 24
+rect 72 676 120 756
+rect 72 636 76 676
+rect 116 636 120 676
+rect 72 71 120 636
+rect 168 120 216 685
+rect 168 80 172 120
+rect 212 80 216 120
+rect 168 0 216 80
 << labels >>
 rlabel metal1 0 712 288 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 288 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal4 72 0 120 756 0 VDD
+rlabel metal4 72 71 120 756 0 VDD
 port 1 nsew power bidirectional
-rlabel metal4 168 0 216 756 0 VSS
+rlabel metal4 168 0 216 685 0 VSS
 port 2 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 288 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD
+string MASKHINTS_PSD -14 352 302 720
 << end >>

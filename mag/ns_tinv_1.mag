@@ -179,16 +179,16 @@ rect 272 139 312 148
 << via2 >>
 rect 172 364 212 404
 << metal3 >>
-rect 172 404 212 735
+rect 172 404 212 694
 rect 163 364 172 404
 rect 212 364 221 404
-rect 172 21 212 364
+rect 172 62 212 364
 << labels >>
 rlabel metal2 250 568 394 608 0 Z
 port 1 nsew signal output
 rlabel metal2 177 148 321 188 0 A
 port 2 nsew signal input
-rlabel metal3 172 21 212 735 0 TE_B
+rlabel metal3 172 62 212 694 0 TE_B
 port 3 nsew signal input
 rlabel metal1 0 712 480 800 0 VDD
 port 4 nsew power bidirectional
@@ -199,5 +199,5 @@ string FIXED_BBOX 0 0 480 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD
+string MASKHINTS_PSD -14 352 494 720
 << end >>

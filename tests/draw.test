@@ -50,4 +50,12 @@ test draw-band-garbled {an alignment other than bottom or top is refused} -body 
     draw::band n 0.74 middle
 } -returnCodes error -result {band alignment 'middle' is not bottom or top}
 
+test draw-rect-narrow-metal2 {a Metal2 line one grid step narrower than metal_width is refused} -body {
+    draw::rect m2 0 0 [expr {$t(metal_width) - $t(grid)}] 1.0
+} -returnCodes error -result {m2 rectangle 0.000 0.000 0.195 1.000 is narrower than metal_width}
+
+test draw-rect-narrow-metal4-height {a Metal4 line one grid step too low is refused as well} -body {
+    draw::rect m4 0 0 1.0 [expr {$t(metal_width) - $t(grid)}]
+} -returnCodes error -result {m4 rectangle 0.000 0.000 1.000 0.195 is narrower than metal_width}
+
 cleanupTests

@@ -83,6 +83,18 @@ foreach {name key} {
     key_twice rail_width
     two_values rail_width
     negative rail_width
+    tap_contact_pitch_short tap_contact_pitch
+    tap_contact_pitch_long tap_contact_pitch
+    tap_contact_offset_past tap_contact_offset
+    nwell_below_kit nwell_bottom
+    nwell_above_kit nwell_bottom
+    band_gap_odd pdiff_bottom
+    metal3_end_short metal3_end
+    metal2_track_near_bottom metal2_track_a1
+    metal2_track_near_top metal2_track_z
+    strap_past_tap_side metal4_strap_vss
+    straps_too_close metal4_strap_vss
+    strap_narrow metal4_strap_width
 } {
     test template-$name "the reader refuses $name and names $key" -body {
         refusal [edited $name] $key
@@ -127,10 +139,24 @@ test generator-missing-recipe {make_cell stops on a cell with no recipe and name
     list $status [string match "*gen/cells/ns_nothing_1.tcl: no recipe*" $line]
 } -result {1 1}
 
+test generator-gate-length {make_cell stops when gate_length is one step past the schematic's length} -body {
+    set build [makeDirectory generator_gate_length]
+    set template [edited gate_length_past_schematic]
+    lassign [generate [list CELL=ns_tinv_1 TEMPLATE=$template BUILD=$build]] status line
+    list $status [string match "*$template: gate_length: *cells/ns_tinv_1.spice" $line] \
+        [llength [glob -nocomplain -directory $build -type f */*]]
+} -result {1 1 0}
+
 test generator-drc {make_cell stops on a cell that Magic's DRC flags, names the rule and writes no view} -body {
     set build [makeDirectory generator_drc]
+    lassign [generate [list CELL=ns_mux2i_gdi_1 BUILD=$build RECIPES=$root/tests/cases/generator_space]] status line
+    list $status [string match "*M1.b*" $line] [llength [glob -nocomplain -directory $build */*]]
+} -result {1 1 0}
+
+test generator-narrow-metal {a Metal1 line one step narrower than metal1_width stops the recipe before Magic's DRC} -body {
+    set build [makeDirectory generator_narrow]
     lassign [generate [list CELL=ns_mux2i_gdi_1 BUILD=$build RECIPES=$root/tests/cases/generator]] status line
-    list $status [string match "*M1.a*" $line] [llength [glob -nocomplain -directory $build */*]]
+    list $status [string match "*m1 rectangle * is narrower than metal1_width" $line]  [llength [glob -nocomplain -directory $build */*]]
 } -result {1 1 0}
 
 cleanupTests

@@ -56,4 +56,12 @@ test topology-sizes {sizes parse as name and width} -body {
     topology::sizes $table ns_mux2i_gdi_1
 } -result {pass_n 0.74 pass_p 0.74 inverter_n 0.74 inverter_p 0.74}
 
+test topology-lengths {gate lengths are read in um, in metres and across a continuation line} -body {
+    lmap length [topology::lengths $cases/lengths.spice ns_mux2i_gdi_1] {format %.3f $length}
+} -result {0.130 0.140}
+
+test topology-no-length {a device without l= fails} -body {
+    topology::lengths $cases/no_length.spice ns_mux2i_gdi_1
+} -returnCodes error -match glob -result {*no_length.spice: ns_mux2i_gdi_1: device XP0 has no gate length*}
+
 cleanupTests

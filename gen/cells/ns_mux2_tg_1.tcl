@@ -79,7 +79,7 @@ draw::rect m2 [expr {$x_fall - $metal2_half}] [expr {$y_fall - $metal2_half}] \
     [expr {$x_fall + $metal2_half}] [expr {$t(metal2_track_a0) + $metal2_half}]
 draw::rect m1 $x_right [lindex $metal($x_right,n) 1] [expr {$x_right + $contact}] [expr {$y_fall + $via_side}]
 draw::rect m1 $x_right [expr {$y_fall - $via_side}] $x_fall [expr {$y_fall + $via_side}]
-draw::rect m1 $x_right [expr {$y_rise - $via_side}] [expr {$x_right + $contact}] [lindex $metal($x_right,p) 0]
+draw::rect m1 $x_right [expr {$y_rise - $via_side}] [expr {$x_right + $contact}] [lindex $metal($x_right,p) 1]
 
 # node to the first stage, in the gap between the data vias of the right column
 set y_row [expr {($y_rise + $y_fall) / 2.0}]

@@ -2,22 +2,43 @@ set width $t(cell_width_ns_tap_1)
 draw::boundary $width
 draw::rails $width
 
-# via stacks from each rail up to its strap, inside the bit
 set pitch $t(bit_pitch)
-set rail [expr {$t(rail_width) / 2.0}]
 set half_strap [expr {$t(metal4_strap_width) / 2.0}]
-foreach {net x y} [list VDD $t(metal4_strap_vdd) [expr {$pitch - $rail}] VSS $t(metal4_strap_vss) $rail] {
+set via_along [expr {$t(via_size) / 2.0 + $t(via_end)}]
+set via_side [expr {$t(via_size) / 2.0 + $t(via_metal1_side)}]
+set metal2_half [expr {$t(metal_width) / 2.0}]
+
+# a block's power grid may drop its own via stack on either rail right here, so each strap's
+# stack stands off its rail until its pads and cuts keep their spaces from the grid's
+set offset [expr {max($t(power_grid_pad_reach) + $t(metal_space) + $via_along,
+    $t(power_grid_metal3_reach) + $t(metal_space) + $via_along,
+    $t(power_grid_cut_reach) + $t(cut_space) + $t(via_size) / 2.0 - $t(grid))}]
+set strap_end [expr {$t(power_grid_pad_reach) + $t(metal_space)}]
+
+foreach {net x y inward} [list VDD $t(metal4_strap_vdd) [expr {$pitch - $offset}] -1 \
+        VSS $t(metal4_strap_vss) $offset 1] {
+    set rail_y [expr {$inward > 0 ? 0 : $pitch}]
     foreach via {via1 via2 via3} {
         draw::via $via $x $y v
     }
-    set toward [expr {$net eq "VDD" ? -1 : 1}]
-    set reach [expr {$y + $toward * ($t(via_size) / 2.0 + $t(via_end) - $t(pin_length))}]
-    set outer [expr {$y - $toward * ($t(via_size) / 2.0 + $t(via_end))}]
+
+    # Metal1 from the rail to the stack
+    set far [expr {$y + $inward * $via_along}]
+    draw::rect m1 [expr {$x - $via_side}] [expr {min($rail_y, $far)}] [expr {$x + $via_side}] [expr {max($rail_y, $far)}]
+
+    # Metal2 and Metal3 pads long enough for M2.d and M3.d, running away from the rail
+    set near [expr {$y - $inward * $via_along}]
+    set reach [expr {$near + $inward * $t(pin_length)}]
     foreach layer {m2 m3} {
-        draw::rect $layer [expr {$x - $t(metal_width) / 2.0}] [expr {min($reach, $outer)}] \
-            [expr {$x + $t(metal_width) / 2.0}] [expr {max($reach, $outer)}]
+        draw::rect $layer [expr {$x - $metal2_half}] [expr {min($near, $reach)}] \
+            [expr {$x + $metal2_half}] [expr {max($near, $reach)}]
     }
-    set strap($net) [list [expr {$x - $half_strap}] 0 [expr {$x + $half_strap}] $pitch]
+
+    # strap from its own rail to strap_end short of the other rail
+    set other_y [expr {$pitch - $rail_y}]
+    set end_y [expr {$other_y - $inward * $strap_end}]
+    set strap($net) [list [expr {$x - $half_strap}] [expr {min($rail_y, $end_y)}] \
+        [expr {$x + $half_strap}] [expr {max($rail_y, $end_y)}]]
     draw::rect m4 {*}$strap($net)
 }
 
