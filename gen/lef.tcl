@@ -39,7 +39,7 @@ proc lef::shapes {text} {
                 dict lappend shapes $owner [list $layer {*}[lrange $words 1 end]]
             }
             END {
-                if {[lindex $words 1] eq $owner || ($owner eq "OBS" && [llength $words] == 1 && $layer ne "")} {
+                if {[lindex $words 1] eq $owner || ($owner eq "OBS" && [llength $words] == 1)} {
                     set owner ""
                     set layer ""
                 }
