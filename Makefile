@@ -5,15 +5,21 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/nest_slice.toml
 
 CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tap_1
+CHAR_CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIBS := $(foreach corner,$(CORNERS),build/lib/ns_$(corner).lib)
 
 GENERATOR := gen/make_cell.tcl gen/template.tcl gen/draw.tcl gen/topology.tcl gen/lef.tcl \
 	template/sg13g2.tmpl cells/topology.tsv
+CHARACTERISER := $(wildcard char/*.tcl char/decks/*.sp) gen/topology.tcl cells/topology.tsv \
+	signoff/nest_slice.limits.toml
 
-.PHONY: all cells extract views test tests signoff clean \
+.PHONY: all cells extract lib views test tests signoff clean \
 	tools-magic tools-signoff tools-tclsh tools-ngspice tools-klayout tools-patch
 .DELETE_ON_ERROR:
+.SECONDARY:
 
-all: cells
+all: cells lib
 
 # a missing tool stops make with its name
 tools-%:
@@ -21,23 +27,53 @@ tools-%:
 
 cells: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
+# magic's output goes to a log; make prints one line a cell
 build/gds/%.gds: gen/cells/%.tcl cells/%.spice $(GENERATOR) | tools-magic
-	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) gen/make_cell.tcl </dev/null
-	@test -f build/mag/$*.mag -a -f build/lef/$*.lef -a -f $@
+	@mkdir -p build/log
+	@if CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) gen/make_cell.tcl </dev/null \
+		>build/log/$*.magic.log 2>&1 && test -f build/mag/$*.mag -a -f build/lef/$*.lef -a -f $@; then \
+		echo "draw $*: build/log/$*.magic.log"; \
+	else \
+		echo "draw $*: failed, build/log/$*.magic.log:" >&2; \
+		grep -m 1 -E '^make_cell:|rror' build/log/$*.magic.log >&2 || tail -n 1 build/log/$*.magic.log >&2; \
+		exit 1; \
+	fi
 
-extract: cells | tools-signoff
-	signoff extract $(CONFIG) $(CELLS)
+extract: $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice | tools-signoff
+	signoff extract $(CONFIG) $*
+
+# liberty: the slow corner first, since it sets max_capacitance at both
+lib: $(LIBS)
+
+build/lib/%.slow_1p08V_125C.lib: build/extracted/%.spice build/lef/%.lef $(CHARACTERISER) | tools-ngspice tools-tclsh
+	tclsh char/char.tcl $* slow_1p08V_125C
+
+build/lib/%.typ_1p20V_25C.lib: build/extracted/%.spice build/lib/%.slow_1p08V_125C.lib $(CHARACTERISER) | tools-ngspice tools-tclsh
+	tclsh char/char.tcl $* typ_1p20V_25C
+
+$(LIBS): build/lib/ns_%.lib: $(foreach cell,$(CHAR_CELLS),build/lib/$(cell).%.lib) | tools-tclsh
+	tclsh char/char.tcl merge $* $(CHAR_CELLS)
+
+# one cell's fragments written again from its saved runs, and both libraries
+lib-%: | tools-tclsh
+	tclsh char/char.tcl fragment $* slow_1p08V_125C
+	tclsh char/char.tcl fragment $* typ_1p20V_25C
+	tclsh char/char.tcl merge typ_1p20V_25C $(CHAR_CELLS)
+	tclsh char/char.tcl merge slow_1p08V_125C $(CHAR_CELLS)
 
 # committed copies of the built views, for a commit and never in CI
-views: cells
-	mkdir -p mag lef
+views: cells lib
+	mkdir -p mag lef lib
 	cp $(foreach cell,$(CELLS),build/mag/$(cell).mag) mag/
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	cp $(LIBS) lib/
 
-tests: extract | tools-tclsh tools-magic tools-klayout tools-patch
+tests: extract lib | tools-tclsh tools-magic tools-klayout tools-patch
 	tclsh tests/run.tcl
 
-signoff: cells | tools-signoff tools-ngspice
+signoff: cells lib | tools-signoff tools-ngspice
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG) > build/signoff.txt 2>&1; status=$$?; cat build/signoff.txt; \

@@ -3,6 +3,8 @@ Design review
 
 The specification was reviewed in one round before any cell was drawn, looking at ordinary operation, at limits, errors and mode changes, and at the budgets. A second review of the plan filed four cases against ns_keep_1, ns_tbuf_2 and ns_mux2_gdifb_1, and each was checked with one ngspice run on trial schematics at trial sizes (no parasitics). Those runs were made with ``tclsh benches/review/run.tcl`` from the repository root on 2026-12-20. Cases 1 to 3 ran at slow_1p08V_125C and case 4 at typ_1p20V_25C.
 
+When the characteriser was built, one more reviewer, given only the specification and the characterisation plan, worked the plan through with short ngspice decks on the extracted netlists. Its six findings are the last six rows.
+
 Every finding is listed once below with the test or run that covers it. A test that arrives with a later step names that step of the specification's Order of work section.
 
 .. list-table::
@@ -149,3 +151,58 @@ Every finding is listed once below with the test or run that covers it. A test t
      - low
      - draw::band uses pdiff_top, ns_tinv_1 places its lower gate contacts by poly_contact_diffusion_space, draw::rect bounds every metal by metal1_width or metal_width, and ns_tap_1 uses metal_space for its stand-off.
      - tests/keys.test (every key but the fixed ones is read while drawing, and a planted case).
+   * - Maximum step from the input slew
+     - A two-inverter output stage from a 2.5074 ns input into 0.001 pF gave a 108.7 ps output slew with a 1 ps step and 185 ps with a 251 ps step.
+     - high
+     - char/char.tcl caps each deck's step at a fifth of its fastest edge, input or output, and runs a deck again with a finer step when a measured output edge beats it. char/decks.tcl keeps piecewise-linear corners at least a fifth of a step off the step grid.
+     - tests/crosscheck_delay.test (ns_mux2_tg_1 at 2.5074 ns against a separate deck with a 1 ps step) and tests/char.test (char-timing-off-grid).
+   * - One unconditional select arc
+     - An unconditional S arc of ns_mux2i_gdi_1 carries the degraded 1.32 ns for the strong state too.
+     - high
+     - cells/topology.tsv gives the function once, and char/arcs.tcl gives a pin whose side states disagree in sense one ``when`` arc per state, with no plain arc.
+     - tests/char.test (char-gdi-arcs) and signoff's liberty and arcs, which simulate each ``when`` arc in its own state. The driven bench follows with the Verilog step.
+   * - Bus-hold pin capacitance measured small-signal
+     - A keeper's small-signal pin capacitance was 2.6 fF against 5.5 fF to 26 fF as charge over swing.
+     - high
+     - Every pin capacitance is charge over swing on a ramp (char/measure.tcl). The keeper's ramp and its rise and fall values come with ns_keep_1.
+     - signoff's arcs on the central cells. ns_keep_1 is order of work 6.
+   * - Energy window on degraded edges
+     - A0 falling into 0.0234 pF drew 38.7 fJ over 4 ns, 46.1 fJ over 20 ns and 64.8 fJ over 1 us, as the restoring inverter stays partly on while its node creeps.
+     - medium
+     - One window of 10 ns from the input edge for every arc, stated in the Liberty's comment, long enough for every output edge within its max_capacitance to settle (8.3 ns at most, in the ``make lib`` run of this step). The current still flowing at the window's end is written to build/char/CELL/CORNER/energy.tsv (tail_ua) beside the energy from every source.
+     - tests/crosscheck_energy.test (a separate deck over the same window, and the supply energy of 0.299 pF more load against its CV^2) and signoff's arcs on ns_mux2_tg_1 and ns_tinv_1. signoff's figure for ns_mux2i_gdi_1 leaves the creep out and is on signoff/pending.
+   * - Forcing an unlabelled keeper net
+     - ngspice makes a new node for a name that does not exist, so keeper_too_strong passed at 0.083.
+     - medium
+     - No fix in this step. ns_keep_1's layout labels its feedback gate net and its bench voids a run whose forcing source carries no current.
+     - keeper_too_strong with ns_keep_1 (order of work 6).
+   * - Energy until the output settles drops the creep
+     - A first characteriser took energy until the output was within 2% of its rail. On ns_mux2i_gdi_1 (A0 falling, S = 0, slow corner) that gave 9.9 fJ against 21.6 fJ over 60 ns at 0.0234 pF, and the window itself moved with load.
+     - high
+     - The fixed window of the specification (10 ns), as in the row on degraded edges.
+     - tests/crosscheck_energy.test (energy-gdi-window at both corners).
+   * - A second edge starts from a node still creeping
+     - With both edges in one transient, the S fall of ns_mux2i_gdi_1 (!A0&A1, slow corner, 0.0966 ns, 0.0234 pF) came 6 ns after the rise and took 1.67 ns, against 1.89 ns from DC. A1's capacitance with S = 1 read 3.89 fF against 4.76 fF.
+     - high
+     - Every measured edge starts from the operating point of its own state: a rising and a falling instance at each load, and the same for each capacitance state.
+     - signoff's arcs (delay, slew and capacitance items pass at both corners) and tests/crosscheck_delay.test.
+   * - Disable delay to half the current goes negative
+     - ns_tinv_1 with A = 0 at the slow corner: the current into the held output halved 817 ps before TE_B reached 50% at a 2.5074 ns ramp.
+     - medium
+     - The disable delay runs to a tenth of the enabled current.
+     - tests/char.test (char-disable-positive reads every disable entry of both fragments).
+   * - Off-state leakage with a floating output
+     - ns_tinv_1 with TE_B = 1 and Z floating read 349 pW and 420 pW at the slow corner, against 869 pW and 533 pW with Z held at 0.
+     - medium
+     - Z is held at each rail in turn in the off states, with that source's power counted, and each gives a ``when`` with Z.
+     - signoff's arcs (leakage items) and build/char/ns_tinv_1/CORNER/leakage.tsv.
+   * - max_capacitance without a crossing
+     - ns_mux2_tg_1's X slew at the slow corner reaches 1.87 ns at 0.3 pF, so 2.5074 ns is never met inside the table.
+     - low
+     - Straight lines between loads only; with no crossing the last load (0.3 pF) is kept, never an extrapolation.
+     - tests/char.test (char-max-capacitance-never and the cases beside it).
+   * - A fault caught for another reason, and a misspelt node spending the retries
+     - A fragment written again from saved runs could differ from the first in more than the patched figure. A measure of a node that does not exist fails in the same form as one out of its interval.
+     - low
+     - A test writes a fragment again from the saved runs and requires the same file. Only an out-of-interval measure leads to a longer transient; any other failed measure stops the cell at once.
+     - tests/char.test (char-fragment-again, char-stop-no_such_vector, char-no-such-vector-once).

@@ -1,0 +1,117 @@
+namespace eval setup {}
+
+# the kit's index grid and thresholds, as in sg13g2_stdcell
+set setup::slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+set setup::loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+set setup::max_transition 2.5074
+
+# ns from the input edge: the energy and pin charge window, stated in the Liberty, and the least
+# length of a transient after its edge; every output edge within its max_capacitance settles in it
+set setup::window 10.0
+
+# share of vdd within which an output counts as settled
+set setup::settle_tolerance 0.02
+
+# side states are compared at these grid points (slew index, load index)
+set setup::compare_points {{3 0} {3 6}}
+set setup::capacitance_slew 0.0966
+
+# the kit and corners of the locked limits file
+proc setup::limits {file} {
+    if {![file isfile $file]} {
+        error "$file: missing"
+    }
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set kit ""
+    set corners {}
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend corners $current
+            }
+            set inside [expr {$line eq {[[corner]]}}]
+            set current [dict create]
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+            continue
+        }
+        set value [string trim [lindex [split $value #] 0]]
+        set value [string trim $value \"]
+        if {$inside} {
+            dict set current $key $value
+        } elseif {$key eq "kit"} {
+            set kit $value
+        }
+    }
+    if {$inside} {
+        lappend corners $current
+    }
+    if {$kit eq ""} {
+        error "$file: no kit"
+    }
+    return [dict create kit $kit corners $corners]
+}
+
+# one corner by name, with the kit's model library and section, refused when the machine lacks them
+proc setup::corner {file name} {
+    set limits [limits $file]
+    set kit [dict get $limits kit]
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set kit_root [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $kit_root]} {
+        error "kit $kit is not on this machine (no $kit_root)"
+    }
+    set found ""
+    foreach corner [dict get $limits corners] {
+        if {[dict exists $corner name] && [dict get $corner name] eq $name} {
+            set found $corner
+        }
+    }
+    if {$found eq ""} {
+        error "corner $name is not in $file"
+    }
+    foreach key {process vdd temp} {
+        if {![dict exists $found $key]} {
+            error "$file: corner $name has no $key"
+        }
+    }
+    foreach key {vdd temp} {
+        if {![string is double -strict [dict get $found $key]]} {
+            error "$file: corner $name: $key '[dict get $found $key]' is not a number"
+        }
+    }
+
+    set models [file join $kit_root libs.tech ngspice models cornerMOSlv.lib]
+    set osdi [file join $kit_root libs.tech ngspice osdi]
+    if {![file isfile $models]} {
+        error "kit $kit has no $models"
+    }
+    set section mos_[dict get $found process]
+    set channel [open $models r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.lib\\s+$section\\s*\$" $text]} {
+        error "corner $name: process [dict get $found process] has no section $section in $models"
+    }
+    foreach file {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
+        if {![file isfile [file join $osdi $file]]} {
+            error "kit $kit has no [file join $osdi $file]"
+        }
+    }
+    dict set found kit $kit
+    dict set found models $models
+    dict set found section $section
+    dict set found osdi $osdi
+    return $found
+}
+
+# max_capacitance of every corner comes from this one
+set setup::limit_corner slow_1p08V_125C

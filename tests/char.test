@@ -1,0 +1,319 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set argv {}
+source $root/char/char.tcl
+set cases $root/tests/cases/char
+set limits $root/signoff/nest_slice.limits.toml
+set scratch [file join $root build tests char]
+file delete -force $scratch
+file mkdir $scratch
+
+# a build folder of its own, holding copies of the extracted netlists and LEFs
+proc scratch_build {name} {
+    global root scratch
+    set build [file join $scratch $name]
+    file mkdir [file join $build extracted] [file join $build lef]
+    foreach cell {ns_tinv_1 ns_mux2i_gdi_1} {
+        file copy -force [file join $root build extracted $cell.spice] [file join $build extracted]
+        file copy -force [file join $root build lef $cell.lef] [file join $build lef]
+    }
+    return $build
+}
+
+# runs the characteriser in its own tclsh with the given environment, returning exit code and output
+proc characterise {build cell corner environment} {
+    global root
+    set saved [array get ::env]
+    array set ::env [concat [list CHAR_BUILD $build] $environment]
+    set status [catch {exec [info nameofexecutable] $root/char/char.tcl $cell $corner 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output "" output
+    restore_environment $saved
+    return [list $status $output]
+}
+
+# unsetting the whole env array would cut it from the process environment, so only added keys go
+proc restore_environment {saved} {
+    foreach key [array names ::env] {
+        if {![dict exists $saved $key]} {
+            unset ::env($key)
+        }
+    }
+    array set ::env $saved
+}
+
+# saved ngspice logs
+test char-log-failed-measure {a log with a failed measure stops the run, naming the measure} -body {
+    pool::read_log $cases/failed_measure.log {d1_0 s1_0 l1_0 b1_0}
+} -result {error {no result d1_0: Error: measure  d1_0  trig(TRIG) : out of interval}}
+
+test char-log-timestep {a log that reports an aborted run fails even though it printed measures} -body {
+    pool::read_log $cases/timestep_too_small.log {d1_0 s1_0 l1_0 b1_0}
+} -match glob -result {error {run aborted: *Timestep too small*}}
+
+test char-log-non-numeric {a result that is not a number fails} -body {
+    pool::read_log $cases/non_numeric.log {leakage_0 leakage_1 leakage_2 leakage_3}
+} -result {error {leakage_1 is 'nan', not a number}}
+
+test char-log-missing {a missing log fails} -body {
+    pool::read_log $cases/no_such.log {d1_0}
+} -match glob -result {error {no log *no_such.log}}
+
+test char-log-good {every named result is read back} -body {
+    pool::read_log $cases/non_numeric.log {leakage_0 leakage_2}
+} -result {ok {leakage_0 9.822074e-11 leakage_2 1.122644e-10}}
+
+# the same logs stop a whole cell, with one line and no fragment
+foreach {name log pattern} {
+    failed_measure failed_measure.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare slew 0.3294 load * (TE_B=0): no result *}
+    timestep timestep_too_small.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare slew 0.3294*: run aborted: *Timestep too small*}
+    non_numeric non_numeric_compare.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare slew 0.3294 load 0.001 (TE_B=0): l1_0 is 'nan', not a number *}
+    no_such_vector no_such_vector.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare slew 0.3294 load 0.001 (TE_B=0): no result d1_0: *no such vector*}
+} {
+    test char-stop-$name "a run whose log is $log stops the cell with one line and writes no fragment" -body {
+        set build [scratch_build stop_$name]
+        lassign [characterise $build ns_tinv_1 typ_1p20V_25C [list NS_SAVED_LOG $cases/$log \
+            PATH $cases/bin:$::env(PATH)]] status output
+        list $status [llength [split [string trim $output] \n]] [string match $pattern $output] \
+            [file exists [file join $build lib ns_tinv_1.typ_1p20V_25C.lib]]
+    } -result {1 1 1 0}
+}
+
+test char-stop-netlist {a missing netlist stops the cell and writes no fragment} -body {
+    set build [scratch_build no_netlist]
+    file delete [file join $build extracted ns_tinv_1.spice]
+    lassign [characterise $build ns_tinv_1 typ_1p20V_25C {}] status output
+    list $status [string match "char: ns_tinv_1 typ_1p20V_25C: netlist *ns_tinv_1.spice is missing" $output] \
+        [file exists [file join $build lib ns_tinv_1.typ_1p20V_25C.lib]]
+} -result {1 1 0}
+
+test char-no-such-vector-once {a measure of a net that does not exist stops at once, with no longer run} -body {
+    file exists [file join $scratch stop_no_such_vector char ns_tinv_1 typ_1p20V_25C runs.log]
+} -result 0
+
+test char-fragment-again {a fragment written again from the saved runs equals the one the runs wrote} -body {
+    set build [scratch_build fragment]
+    foreach corner {slow_1p08V_125C typ_1p20V_25C} {
+        file mkdir [file join $build char ns_tinv_1 $corner]
+        foreach file {results.tcl max_capacitance.tsv} {
+            file copy -force [file join $root build char ns_tinv_1 $corner $file] [file join $build char ns_tinv_1 $corner]
+        }
+    }
+    set saved [array get ::env]
+    set ::env(CHAR_BUILD) $build
+    set status [catch {exec [info nameofexecutable] $root/char/char.tcl fragment ns_tinv_1 typ_1p20V_25C 2>@1} output]
+    restore_environment $saved
+    set channel [open [file join $build lib ns_tinv_1.typ_1p20V_25C.lib]]
+    set again [read $channel]
+    close $channel
+    set channel [open [file join $root build lib ns_tinv_1.typ_1p20V_25C.lib]]
+    set first [read $channel]
+    close $channel
+    list $status [expr {$again eq $first}]
+} -result {0 1}
+
+test char-disable-positive {every disable delay and transition of ns_tinv_1 is positive at both corners} -body {
+    set found 0
+    set negative {}
+    foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+        set channel [open [file join $root build lib ns_tinv_1.$corner.lib]]
+        set text [read $channel]
+        close $channel
+        set at [string first "timing_type : three_state_disable;" $text]
+        if {$at < 0} {
+            error "$corner: no three_state_disable arc"
+        }
+        set end [string first "internal_power ()" $text $at]
+        set group [string range $text $at [expr {$end < 0 ? "end" : $end}]]
+        foreach {whole rows} [regexp -all -inline {values \( \\\s*((?:"[^"]*"[, \\\s]*){7})\);} $group] {
+            foreach row [regexp -all -inline {"[^"]*"} $rows] {
+                foreach value [split [string trim $row \"] ,] {
+                    incr found
+                    if {![pool::number [string trim $value]] || $value <= 0} {
+                        lappend negative $value
+                    }
+                }
+            }
+        }
+    }
+    list $found $negative
+} -result {392 {}}
+
+# corners and kit
+test char-corner-slow {the slow corner comes from the limits file} -body {
+    set corner [setup::corner $limits slow_1p08V_125C]
+    list [dict get $corner section] [dict get $corner vdd] [dict get $corner temp] [file tail [dict get $corner models]]
+} -result {mos_ss 1.08 125 cornerMOSlv.lib}
+
+test char-corner-unknown {a corner that the limits file lacks is refused by name} -body {
+    setup::corner $limits fast_1p32V_m40C
+} -returnCodes error -match glob -result {corner fast_1p32V_m40C is not in *}
+
+test char-corner-nokit {a kit that the machine lacks is refused by name} -body {
+    setup::corner $cases/nokit.limits.toml typ_1p20V_25C
+} -returnCodes error -match glob -result {kit nokit is not on this machine*}
+
+test char-corner-process {a process without a model section is refused by name} -body {
+    setup::corner $cases/no_section.limits.toml typ_1p20V_25C
+} -returnCodes error -match glob -result {corner typ_1p20V_25C: process xx has no section mos_xx in *}
+
+test char-corner-garbled {a corner whose supply is not a number is refused} -body {
+    setup::corner $cases/garbled.limits.toml typ_1p20V_25C
+} -returnCodes error -match glob -result {*corner typ_1p20V_25C: vdd 'one point two' is not a number}
+
+# side states and capacitance
+test char-slowest-first {the slower side state is picked when it comes first} -body {
+    char::slowest {{3 0 rise} {A1_1 0.9 A1_0 0.2} {3 6 rise} {A1_1 3.1 A1_0 1.0}}
+} -result A1_1
+
+test char-slowest-second {the slower side state is picked when it comes second} -body {
+    char::slowest {{3 0 rise} {A1_0 0.2 A1_1 0.9} {3 6 rise} {A1_0 1.0 A1_1 3.1}}
+} -result A1_1
+
+test char-slowest-disagree {where the two points disagree both states are kept} -body {
+    char::slowest {{3 0 rise} {A1_0 0.2 A1_1 0.9} {3 6 rise} {A1_0 3.2 A1_1 3.1}}
+} -result {A1_1 A1_0}
+
+test char-slowest-garbled {a delay that is not a number fails} -body {
+    char::slowest {{3 0 rise} {A1_0 0.2 A1_1 fast}}
+} -returnCodes error -match glob -result {slowest: delay 'fast'*}
+
+test char-largest-first {the largest pin capacitance is kept when it comes first} -body {
+    char::largest {{S=0} 4.63 {S=1} 0.79}
+} -result {S=0 4.63}
+
+test char-largest-second {the largest pin capacitance is kept when it comes second} -body {
+    char::largest {{S=1} 0.79 {S=0} 4.63}
+} -result {S=0 4.63}
+
+test char-largest-garbled {a capacitance that is not a number fails} -body {
+    char::largest {{S=1} 0.79 {S=0} {}}
+} -returnCodes error -match glob -result {largest: '' of S=0 is not a number}
+
+test char-largest-empty {no capacitance at all fails} -body {
+    char::largest {}
+} -returnCodes error -result {largest: no values}
+
+# settle tolerance is 2% of vdd
+test char-settle-inside {an output just inside the tolerance has settled} -body {
+    list [measure::settled 1.1761 1 1.2] [measure::settled 0.0239 0 1.2]
+} -result {1 1}
+
+test char-settle-outside {an output just past the tolerance has not settled} -body {
+    list [measure::settled 1.1759 1 1.2] [measure::settled 0.0241 0 1.2]
+} -result {0 0}
+
+test char-settle-garbled {a level that is not a number fails} -body {
+    measure::settled {} 1 1.2
+} -returnCodes error -result {settle: '' is not a number}
+
+# max_capacitance where the slowest slew reaches 2.5074 ns
+test char-max-capacitance-between {the limit between two loads is found on the straight line} -body {
+    format %.4f [liberty::max_capacitance {0.1 0.9 1.6 2.0 3.0 4.5 7.0} 2.5074]
+} -result 0.0867
+
+test char-max-capacitance-never {an output that never reaches the limit keeps the largest load} -body {
+    liberty::max_capacitance {0.1 0.2 0.3 0.4 0.5 0.6 2.5073} 2.5074
+} -result 0.3
+
+test char-max-capacitance-just {a slew just at the limit on the last load gives that load} -body {
+    liberty::max_capacitance {0.1 0.2 0.3 0.4 0.5 0.6 2.5074} 2.5074
+} -result 0.3
+
+test char-max-capacitance-garbled {a slew that is not a number fails} -body {
+    liberty::max_capacitance {0.1 0.2 x 0.4 0.5 0.6 0.7} 2.5074
+} -returnCodes error -match glob -result {max_capacitance: slew 'x'*}
+
+# deck timing keeps piecewise-linear corners off the step grid
+test char-timing-off-grid {every ramp corner sits at least a fifth of a step off the grid} -body {
+    set worst 1.0
+    foreach slew $setup::slews {
+        foreach step {0.002 0.0037 0.005 0.02} {
+            set timing [decks::timing $slew 11.0 $step]
+            foreach key {start} {
+                foreach time [list [dict get $timing $key] [expr {[dict get $timing $key] + [dict get $timing ramp]}]] {
+                    set fraction [expr {fmod($time / [dict get $timing step], 1.0)}]
+                    set worst [expr {min($worst, $fraction, 1.0 - $fraction)}]
+                }
+            }
+        }
+    }
+    expr {$worst >= 0.2}
+} -result 1
+
+# pool size
+test char-pool-jobs {NS_JOBS lowers the pool} -body {
+    set ::env(NS_JOBS) 1
+    pool::size
+} -cleanup {unset ::env(NS_JOBS)} -result 1
+
+test char-pool-jobs-garbled {an NS_JOBS that is not a count fails} -body {
+    set ::env(NS_JOBS) two
+    pool::size
+} -cleanup {unset ::env(NS_JOBS)} -returnCodes error -result {NS_JOBS 'two' is not a positive count}
+
+# cell descriptions
+test char-function-garbled {a function naming no input is refused} -body {
+    cell::value {!(B & A)} {{A 1}} ns_test
+} -returnCodes error -result {ns_test: '!(B & A)' names a pin that is not an input}
+
+test char-gdi-arcs {the GDI mux has two S arcs, each with its own when, and no plain one} -body {
+    set description [cell::describe $root/cells/topology.tsv $root/build/lef/ns_mux2i_gdi_1.lef ns_mux2i_gdi_1]
+    lmap arc [arcs::plan $description] {
+        list [dict get $arc pin] [dict get $arc sense] [cell::when [dict get $arc when]]
+    }
+} -result {{A0 negative_unate {}} {A1 negative_unate {}} {S negative_unate !A0&A1} {S positive_unate A0&!A1}}
+
+test char-tinv-arcs {the tri-state inverter has a data arc and an enable arc from TE_B} -body {
+    set description [cell::describe $root/cells/topology.tsv $root/build/lef/ns_tinv_1.lef ns_tinv_1]
+    lmap arc [arcs::plan $description] {
+        list [dict get $arc pin] [dict get $arc type] [dict get $arc sense]
+    }
+} -result {{A combinational negative_unate} {TE_B three_state negative_unate}}
+
+# ngspice environment
+test char-environment {a run with HOME empty and PDK=nokit still finds the kit} -body {
+    set saved [array get ::env]
+    set ::env(HOME) ""
+    set ::env(PDK) nokit
+    set corner [setup::corner $limits typ_1p20V_25C]
+    set description [cell::describe $root/cells/topology.tsv $root/build/lef/ns_tinv_1.lef ns_tinv_1]
+    set instances [list [dict create id 0 state {{A 0} {TE_B 0}}]]
+    set folder [file join $scratch environment]
+    pool::prepare $folder $corner [decks::operating_point $description $corner \
+        $root/build/extracted/ns_tinv_1.spice "ns_tinv_1 environment" $instances \
+        {{let leakage_0 = -i(vvdd_0) * 1.2} {print leakage_0}}]
+    set result [dict get [pool::run [dict create run [list $folder leakage_0]]] run]
+    restore_environment $saved
+    list [lindex $result 0] [expr {[dict get [lindex $result 1] leakage_0] > 0}]
+} -result {ok 1}
+
+test char-threads {a run's CPU time stays within a quarter of its wall time} -body {
+    set corner [setup::corner $limits slow_1p08V_125C]
+    set description [cell::describe $root/cells/topology.tsv $root/build/lef/ns_mux2i_gdi_1.lef ns_mux2i_gdi_1]
+    set arc [lindex [arcs::plan $description] 0]
+    set instances {}
+    set id 0
+    foreach load $setup::loads {
+        lappend instances [arcs::instance $description $arc [lindex [dict get $arc states] 0] 0 $load $id 0]
+        incr id
+    }
+    set timing [decks::timing 0.0966 11.0 0.003]
+    set lines {}
+    foreach instance $instances {
+        lappend lines {*}[lindex [measure::transient $description $corner $instance $timing] 0]
+    }
+    set folder [file join $scratch threads]
+    pool::prepare $folder $corner [decks::transient $description $corner \
+        $root/build/extracted/ns_mux2i_gdi_1.spice "ns_mux2i_gdi_1 threads" $instances $timing $lines]
+    set started [clock milliseconds]
+    set output [exec sh -c "cd '$folder' && HOME='$folder' ngspice -b -o run.log deck.sp >/dev/null 2>&1; times"]
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    set children [lindex [split $output \n] 1]
+    regexp {(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s} $children -> user_minutes user system_minutes system
+    set cpu [expr {$user_minutes * 60 + $user + $system_minutes * 60 + $system}]
+    list [expr {$wall > 1.0}] [expr {$cpu <= 1.25 * $wall}]
+} -result {1 1}
+
+cleanupTests

@@ -22,7 +22,24 @@ The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts i
     make
     make test
 
-`make` draws every cell into build/ (build/mag, build/lef, build/gds). `make test` runs the project's tcltest suites and then `signoff run signoff/nest_slice.toml`. The suites cover the template reader and its limits between keys, the generator's strip and band arithmetic, the device counts on the netlists that `signoff extract` writes, the LEF's cuts against the GDS and its spaces to a power grid, the shapes that cross a cell's edge, a reloaded .mag against the GDS, and a check that every template key is read while drawing. signoff/pending is printed before the run. `make views` copies the built .mag and LEF files into mag/ and lef/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
+`make` draws every cell into build/ (build/mag, build/lef, build/gds) and characterises the central cells (build/lib). Magic's output for each cell goes to build/log/CELL.magic.log, and make prints one line a cell. `make test` runs the project's tcltest suites and then `signoff run signoff/nest_slice.toml`. The suites cover the template reader and its limits between keys, the generator's strip and band arithmetic, the device counts on the netlists that `signoff extract` writes, the LEF's cuts against the GDS and its spaces to a power grid, the shapes that cross a cell's edge, a reloaded .mag against the GDS, a check that every template key is read while drawing, the characteriser's reading of ngspice logs, its choice of side states and capacitances and its ngspice environment, and the cross-checks of a delay, a pin capacitance, an energy and a leakage against a separate deck or a hand calculation. signoff/pending is printed before the run. `make views` copies the built .mag, LEF and Liberty files into mag/, lef/ and lib/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
+
+## Characterisation
+
+`make lib` characterises ns_mux2i_gdi_1, ns_mux2_tg_1 and ns_tinv_1 at typ_1p20V_25C and slow_1p08V_125C (the corners of signoff/nest_slice.limits.toml) on the netlists that `signoff extract` writes, and merges the fragments build/lib/CELL.CORNER.lib into build/lib/ns_typ_1p20V_25C.lib and build/lib/ns_slow_1p08V_125C.lib. The characteriser is Tcl (char/char.tcl) driving ngspice. Each run has its own folder under build/char/CELL/CORNER/ with a .spiceinit that sets one thread and loads the kit's OSDI models by absolute path, so HOME and PDK are never read. At most `nproc` runs go at once, fewer when NS_JOBS is set.
+
+The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with 0.001 pF and 0.3 pF, and only the slowest (or each state that is slowest at one of the two points) is run over the grid. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. ns_tinv_1 has three_state_enable and three_state_disable arcs from TE_B. The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled. Each deck's maximum step is at most a fifth of its fastest edge, and a deck whose outputs have not settled within 2% of vdd runs again with a longer transient.
+
+| figure | definition |
+|---|---|
+| pin capacitance | charge over swing on a 0.0966 ns ramp over 10 ns, in every state of the other inputs, the largest kept; Z of ns_tinv_1 with the driver off |
+| leakage | DC operating point in every input state, from every source; Z of ns_tinv_1 held at each rail when off |
+| internal_power | energy from VDD over 10 ns from the input edge, less the leakage of the start and end states, less the load's CV^2 in the share that VDD delivered |
+| max_capacitance | the load at which the slowest output slew at slow_1p08V_125C reaches 2.5074 ns, used at both corners |
+
+The 10 ns window is stated in the Liberty's comment. Every output edge within its max_capacitance settles inside it, but the GDI mux's restoring inverter still draws current while its node creeps, so the window bills part of that current. signoff's arcs check leaves it out, and that item is on signoff/pending.
+
+Beside each fragment, build/char/CELL/CORNER/ holds energy.tsv (with the energy from every source, data and select drivers included, less the load's CV^2, the time each output took to settle, and the current still flowing at the window's end), capacitance.tsv, leakage.tsv and max_capacitance.tsv for the datasheets. `tclsh char/char.tcl fragment CELL CORNER` writes a fragment again from the saved runs without ngspice. `make views` copies the merged libraries into lib/.
 
 ## Sign-off
 
