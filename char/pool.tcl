@@ -3,6 +3,7 @@ namespace eval pool {
     variable queue {}
     variable done
     variable results
+    variable table
 }
 
 # at most nproc ngspice runs at once, fewer when NS_JOBS says so
@@ -46,7 +47,8 @@ proc pool::run {jobs} {
     variable table $jobs
     set limit [size]
     set root [pwd]
-    set home [expr {[info exists ::env(HOME)] ? $::env(HOME) : ""}]
+    set had_home [info exists ::env(HOME)]
+    set home [expr {$had_home ? $::env(HOME) : ""}]
 
     while {[llength $queue] > 0 || $running > 0} {
         while {$running < $limit && [llength $queue] > 0} {
@@ -62,8 +64,10 @@ proc pool::run {jobs} {
         }
         vwait pool::done
     }
-    if {$home ne ""} {
+    if {$had_home} {
         set ::env(HOME) $home
+    } else {
+        unset -nocomplain ::env(HOME)
     }
     return $results
 }
