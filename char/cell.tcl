@@ -9,21 +9,10 @@ proc cell::describe {table lef name} {
         error "$table: $name: pins must hold VDD and VSS"
     }
 
-    set functions [dict create]
-    foreach item [split [dict get $row function] ";"] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$} $item -> output expression]} {
-            error "$table: $name: function '$item' is not OUTPUT=EXPRESSION"
-        }
-        dict set functions $output $expression
-    }
+    set functions [assignments $table $name function [dict get $row function]]
     set three_state [dict create]
     if {[dict get $row three_state] ne "-"} {
-        foreach item [split [dict get $row three_state] ";"] {
-            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$} $item -> output expression]} {
-                error "$table: $name: three_state '$item' is not OUTPUT=EXPRESSION"
-            }
-            dict set three_state $output $expression
-        }
+        set three_state [assignments $table $name three_state [dict get $row three_state]]
     }
 
     set outputs [dict keys $functions]
@@ -50,6 +39,18 @@ proc cell::describe {table lef name} {
         }
     }
     return $description
+}
+
+# OUTPUT=EXPRESSION items of one column, separated by semicolons
+proc cell::assignments {table name column text} {
+    set found [dict create]
+    foreach item [split $text ";"] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$} $item -> output expression]} {
+            error "$table: $name: $column '$item' is not OUTPUT=EXPRESSION"
+        }
+        dict set found $output $expression
+    }
+    return $found
 }
 
 proc cell::lef_area {lef name} {

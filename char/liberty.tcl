@@ -1,8 +1,8 @@
 namespace eval liberty {}
 
 proc liberty::number {value} {
-    if {![string is double -strict $value]} {
-        error "liberty: '$value' is not a number"
+    if {![pool::number $value]} {
+        error "liberty: '$value' is not a finite number"
     }
     set text [format %.6g $value]
     if {$text eq "-0"} {
@@ -88,7 +88,7 @@ proc liberty::max_capacitance {slews_by_load limit} {
     set previous_load ""
     set previous_slew ""
     foreach load $::setup::loads slew $slews_by_load {
-        if {![string is double -strict $slew]} {
+        if {![pool::number $slew]} {
             error "max_capacitance: slew '$slew' at $load pF is not a number"
         }
         if {$slew >= $limit} {

@@ -225,6 +225,14 @@ test char-max-capacitance-garbled {a slew that is not a number fails} -body {
     liberty::max_capacitance {0.1 0.2 x 0.4 0.5 0.6 0.7} 2.5074
 } -returnCodes error -match glob -result {max_capacitance: slew 'x'*}
 
+test char-max-capacitance-nan {a slew that ngspice left as nan fails} -body {
+    liberty::max_capacitance {0.1 0.2 NaN 0.4 0.5 0.6 0.7} 2.5074
+} -returnCodes error -match glob -result {max_capacitance: slew 'NaN'*}
+
+test char-liberty-number {a Liberty figure must be a finite number} -body {
+    list [liberty::number 0.00462905] [catch {liberty::number Inf}] [catch {liberty::number NaN}] [catch {liberty::number {}}]
+} -result {0.00462905 1 1 1}
+
 # deck timing keeps piecewise-linear corners off the step grid
 test char-timing-off-grid {every ramp corner sits at least a fifth of a step off the grid} -body {
     set worst 1.0
