@@ -8,18 +8,20 @@ CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tap_1
 CHAR_CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(foreach corner,$(CORNERS),build/lib/ns_$(corner).lib)
+VERILOG := build/verilog/ns_cells.v
 
 GENERATOR := gen/make_cell.tcl gen/template.tcl gen/draw.tcl gen/topology.tcl gen/lef.tcl \
 	template/sg13g2.tmpl cells/topology.tsv
-CHARACTERISER := $(wildcard char/*.tcl char/decks/*.sp) gen/topology.tcl cells/topology.tsv \
+CHARACTERISER := $(filter-out char/verilog.tcl char/liberty_reader.tcl,$(wildcard char/*.tcl char/decks/*.sp)) gen/topology.tcl cells/topology.tsv \
 	signoff/nest_slice.limits.toml
 
-.PHONY: all cells extract lib views test tests signoff clean \
-	tools-magic tools-signoff tools-tclsh tools-ngspice tools-klayout tools-patch
+.PHONY: all cells extract lib verilog views test tests signoff bench clean \
+	tools-magic tools-signoff tools-tclsh tools-ngspice tools-klayout tools-patch \
+	tools-sta tools-taskset
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells lib
+all: cells lib verilog
 
 # a missing tool stops make with its name
 tools-%:
@@ -63,23 +65,34 @@ lib-%: | tools-tclsh
 	tclsh char/char.tcl merge typ_1p20V_25C $(CHAR_CELLS)
 	tclsh char/char.tcl merge slow_1p08V_125C $(CHAR_CELLS)
 
+# verilog models with specify delays from both libraries
+verilog: $(VERILOG)
+
+$(VERILOG): $(LIBS) char/verilog.tcl char/liberty_reader.tcl char/cell.tcl char/pool.tcl gen/topology.tcl cells/topology.tsv | tools-tclsh
+	tclsh char/verilog.tcl $@ $(LIBS) $(CELLS)
+
 # committed copies of the built views, for a commit and never in CI
-views: cells lib
-	mkdir -p mag lef lib
+views: cells lib verilog
+	mkdir -p mag lef lib verilog
 	cp $(foreach cell,$(CELLS),build/mag/$(cell).mag) mag/
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
-tests: extract lib | tools-tclsh tools-magic tools-klayout tools-patch
+tests: extract lib verilog | tools-tclsh tools-magic tools-klayout tools-patch tools-ngspice tools-signoff
 	tclsh tests/run.tcl
 
-signoff: cells lib | tools-signoff tools-ngspice
+signoff: cells lib verilog | tools-signoff tools-ngspice tools-sta
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG) > build/signoff.txt 2>&1; status=$$?; cat build/signoff.txt; \
 	if tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (FAIL|ERROR)'; then exit 1; fi; exit $$status
 
 test: tests signoff
+
+# every step of CI from a clean build on two cores, timed into reports/bench.md
+bench: | tools-tclsh tools-taskset
+	tclsh benches/bench.tcl
 
 clean:
 	rm -rf build

@@ -117,3 +117,21 @@ proc topology::check {table cell schematic extracted} {
     }
     return $expected
 }
+
+# the port order of one .subckt, continuation lines joined
+proc topology::ports {file cell} {
+    if {![file isfile $file]} {
+        error "$file: missing"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            return [lmap word [lrange $words 2 end] {if {[string match *=* $word]} break; set word}]
+        }
+    }
+    error "$file: no .subckt $cell"
+}

@@ -7,6 +7,7 @@ set cases $root/tests/cases/char
 set runs $root/build/crosscheck
 set corner {name slow_1p08V_125C section mos_ss vdd 1.08 temperature 125}
 set library $root/build/lib/ns_mux2_tg_1.[dict get $corner name].lib
+source $root/tests/liberty_text.tcl
 
 # slowest input transition, second load
 set slew 2.5074
@@ -14,52 +15,8 @@ set load 0.0234
 set row 7
 set column 2
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc plain_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-# argument and body of every group NAME (ARGUMENT) { ... } in text, outermost first
-proc groups {text name} {
-    set found {}
-    set start 0
-    set pattern [string map [list NAME $name] {(?:^|[^A-Za-z0-9_])NAME\s*\(([^)]*)\)\s*\{}]
-    while {[regexp -indices -start $start $pattern $text match argument]} {
-        set open [expr {[lindex $match 1] + 1}]
-        set index $open
-        set depth 1
-        while {$depth > 0} {
-            if {$index >= [string length $text]} {
-                error "group $name ([string range $text {*}$argument]) is not closed"
-            }
-            switch -- [string index $text $index] {
-                "\{" {incr depth}
-                "\}" {incr depth -1}
-            }
-            incr index
-        }
-        lappend found [string trim [string range $text {*}$argument] "\" "] \
-            [string range $text $open [expr {$index - 2}]]
-        set start $index
-    }
-    return $found
-}
-
 proc quoted {text} {
     lmap {whole inner} [regexp -all -inline {"([^"]*)"} $text] {set inner}
-}
-
-proc split_values {text} {
-    lmap value [split $text ,] {string trim $value}
 }
 
 # one entry of a timing table, row by input transition and column by load, both from 1
