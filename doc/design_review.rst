@@ -20,7 +20,7 @@ Every finding is listed once below with the test or run that covers it. A test t
      - With sg13g2_buf_1 on A0, X of ns_mux2_gdifb_1 came far later than the buffer arc plus the ideal-ramp cell arc, and the arcs check uses the same ideal ramp.
      - high
      - Spec rows driven_mux2i_gdi and driven_mux2_gdifb (at most 10%), max_capacitance on X and X_N where that holds, dont_use for synthesis, driven delays in the study.
-     - The characteriser step (order of work 3): spec row driven_mux2i_gdi. The gdifb step (order of work 6): spec row driven_mux2_gdifb.
+     - Spec row driven_mux2i_gdi (benches/driven.tcl, data and select edges behind sg13g2_buf_1 against OpenSTA), measured and on signoff/pending with its figure (see the row on a buffer holding a GDI data pin). The gdifb step (order of work 6): spec row driven_mux2_gdifb with the same bench.
    * - Characterisation exceeds the budget
      - A full grid over every side state, three corners and the macros took tens of core-hours.
      - high
@@ -45,12 +45,12 @@ Every finding is listed once below with the test or run that covers it. A test t
      - With views built into the committed folders, rebuilt compares a file with itself, and a template change without its LEF passes.
      - high
      - Every view is built under build/. ``make views`` copies them for a commit and CI never runs it, and rebuilt pairs the two copies.
-     - Fault stale_view (order of work 3).
+     - Fault stale_view (tests/faults/stale_view.patch), caught by rebuilt on lef/ns_tinv_1.lef.
    * - Fault builds crash or rebuild everything
      - A patch run through the whole make chain stops the characteriser instead of failing a check, and gdi_cap_gate_only re-characterises the library.
      - high
      - Each fault rebuilds only one cell's GDS or Liberty fragment and names one check, narrowed to an item.
-     - signoff's faults check, for each fault as its part is added (order of work 2, 3, 6 and 7).
+     - signoff's faults check: gdi_no_inverter and tinv_enable_inverted remake only that cell's GDS and extraction, stale_view and mux_port_swap build nothing, gdi_cap_gate_only writes one cell's fragments from saved runs, and each is caught by the item it names. keeper_too_strong and macro_track_shift follow with their parts (order of work 6 and 7).
    * - The locked cell list cannot be narrowed
      - The first step could not list only the cells it had drawn (SIGNOFF ERROR).
      - medium
@@ -105,7 +105,7 @@ Every finding is listed once below with the test or run that covers it. A test t
      - Held. With sg13g2_buf_1 holding A0 and A1, S fall to X rise takes 188.3 ps against 116.0 ps (62.3%) at 10 fF, and 574.5 ps against 294.0 ps (95.4%) at 50 fF.
      - high
      - The driven rows also switch S with the data pins held by sg13g2_buf_1, compared with the Liberty select arc, and max_capacitance is set where data and select arcs both hold. The study reports the driven select delay.
-     - Run ``tclsh benches/review/run.tcl gdifb_select_driven`` (2026-12-20). The characteriser step (order of work 3) for driven_mux2i_gdi and the gdifb step (order of work 6) for driven_mux2_gdifb, each with a select arc.
+     - Run ``tclsh benches/review/run.tcl gdifb_select_driven`` (2026-12-20). Spec row driven_mux2i_gdi, whose bench switches S in both ``when`` states with A0 and A1 held by sg13g2_buf_1, and the gdifb step (order of work 6) for driven_mux2_gdifb with the same bench.
    * - Second review, case 4: energy per transition leaves out the data drivers
      - Held. At typ_1p20V_25C with 20 fF on X and S falling, VDD less CV^2 gives -23.11 fJ and every source less CV^2 gives 11.01 fJ, because A0 supplies 37.48 fJ.
      - medium
@@ -160,7 +160,7 @@ Every finding is listed once below with the test or run that covers it. A test t
      - An unconditional S arc of ns_mux2i_gdi_1 carries the degraded 1.32 ns for the strong state too.
      - high
      - cells/topology.tsv gives the function once, and char/arcs.tcl gives a pin whose side states disagree in sense one ``when`` arc per state, with no plain arc.
-     - tests/char.test (char-gdi-arcs) and signoff's liberty and arcs, which simulate each ``when`` arc in its own state. The driven bench follows with the Verilog step.
+     - tests/char.test (char-gdi-arcs), signoff's liberty and arcs, which simulate each ``when`` arc in its own state, and spec row driven_mux2i_gdi, whose OpenSTA side sets the held pins by case analysis (tests/driven.test checks that exactly one ``when`` arc holds at each point).
    * - Bus-hold pin capacitance measured small-signal
      - A keeper's small-signal pin capacitance was 2.6 fF against 5.5 fF to 26 fF as charge over swing.
      - high
@@ -206,3 +206,18 @@ Every finding is listed once below with the test or run that covers it. A test t
      - low
      - A test writes a fragment again from the saved runs and requires the same file. Only an out-of-interval measure leads to a longer transient; any other failed measure stops the cell at once.
      - tests/char.test (char-fragment-again, char-stop-no_such_vector, char-no-such-vector-once).
+   * - A buffer holding a GDI data pin slows the select arc
+     - In spec row driven_mux2i_gdi at slow_1p08V_125C, S falling with A0 = 1 and A1 = 0 at 1 fF took 0.2270 ns behind sg13g2_buf_1 against 0.2054 ns in OpenSTA (10.52%). In a trial copy of the bench's deck the cell's part was 0.1118 ns with A0 held by the buffer and 0.0830 ns with an ideal source, because the node charges from A0 through the buffer and the pass PMOS.
+     - medium
+     - None in the characteriser, since signoff's arcs check holds the Liberty to ideal held pins. The row stays on signoff/pending with its figure, and the sizes that could reach it are for the study (order of work 9), as review item 21 found for ns_mux2_gdifb_1.
+     - Spec row driven_mux2i_gdi (typ 9.76%, slow 10.52%, in the signoff run of ``make bench`` in reports/bench.md).
+   * - Swing read from a settled operating point
+     - With the operating point taken at the first vector, vector 0 of the GDI mux would be read from its DC level, which the node reaches only after microseconds, while every other vector is read 20 ns after an edge.
+     - low
+     - benches/swing.tcl takes the operating point at the last vector, so vector 0 is also entered by an edge.
+     - tests/swing.test (the separate deck tests/cases/swing/crosscheck_gdi.sp, and a reading taken 10 ns after the edge, which fails the comparison).
+   * - A fault run through the whole make chain
+     - On the tinv_enable_inverted copy, ``make verilog`` re-characterised ns_tinv_1, which stopped at its first deck (A to Z with TE_B = 0, whose output never moves), so the fault would crash instead of being caught.
+     - low
+     - The fault builds name only the GDS and extraction targets of their cell, as the row on fault builds requires.
+     - signoff's faults check on tinv_enable_inverted and gdi_no_inverter.

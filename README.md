@@ -17,12 +17,12 @@ Every cell stays clean under a block's power grid, which drops a via stack on ea
 
 ## Use
 
-The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts in the tests), `patch` and `signoff`, with the kit under $PDK_ROOT/ihp-sg13g2.
+The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts in the tests), OpenSTA (`sta`, for the driven bench), `patch`, `taskset` (for `make bench` only) and `signoff`, with the kit under $PDK_ROOT/ihp-sg13g2.
 
     make
     make test
 
-`make` draws every cell into build/ (build/mag, build/lef, build/gds) and characterises the central cells (build/lib). Magic's output for each cell goes to build/log/CELL.magic.log, and make prints one line a cell. `make test` runs the project's tcltest suites and then `signoff run signoff/nest_slice.toml`. The suites cover the template reader and its limits between keys, the generator's strip and band arithmetic, the device counts on the netlists that `signoff extract` writes, the LEF's cuts against the GDS and its spaces to a power grid, the shapes that cross a cell's edge, a reloaded .mag against the GDS, a check that every template key is read while drawing, the characteriser's reading of ngspice logs, its choice of side states and capacitances and its ngspice environment, and the cross-checks of a delay, a pin capacitance, an energy and a leakage against a separate deck or a hand calculation. signoff/pending is printed before the run. `make views` copies the built .mag, LEF and Liberty files into mag/, lef/ and lib/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
+`make` draws every cell into build/ (build/mag, build/lef, build/gds), characterises the central cells (build/lib) and writes their Verilog models (build/verilog/ns_cells.v). Magic's output for each cell goes to build/log/CELL.magic.log, and make prints one line a cell. `make test` runs the project's tcltest suites and then `signoff run signoff/nest_slice.toml`. The suites cover the template reader and its limits between keys, the generator's strip and band arithmetic, the device counts on the netlists that `signoff extract` writes, the LEF's cuts against the GDS and its spaces to a power grid, the shapes that cross a cell's edge, a reloaded .mag against the GDS, a check that every template key is read while drawing, the characteriser's reading of ngspice logs, its choice of side states and capacitances and its ngspice environment, the cross-checks of a delay, a pin capacitance, an energy and a leakage against a separate deck or a hand calculation, the Verilog writer against both libraries, the swing and driven benches with a separate deck for each, the two-device copy of the GDI mux that the fault gdi_no_inverter draws, and the report of `make bench`. signoff/pending is printed before the run. `make views` copies the built .mag, LEF, Liberty and Verilog files into mag/, lef/, lib/ and verilog/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
 
 ## Characterisation
 
@@ -41,6 +41,43 @@ The 10 ns window is stated in the Liberty's comment. Every output edge within it
 
 Beside each fragment, build/char/CELL/CORNER/ holds energy.tsv (with the energy from every source, data and select drivers included, less the load's CV^2, the time each output took to settle, and the current still flowing at the window's end), capacitance.tsv, leakage.tsv and max_capacitance.tsv for the datasheets. `tclsh char/char.tcl fragment CELL CORNER` writes a fragment again from the saved runs without ngspice. `make views` copies the merged libraries into lib/.
 
+## Verilog
+
+`make verilog` writes build/verilog/ns_cells.v from both merged libraries with char/verilog.tcl, one module per cell with the ports of the kit's modules (no VDD or VSS). Combinational outputs are an assign of the Liberty function, ns_tinv_1 is notif0 on its active-low TE_B, and ns_tap_1 is an empty module, as the kit's fill cells are. Every specify delay is a min:typ:max triple taken at 0.0966 ns input transition and 0.0234 pF, typ from typ_1p20V_25C and max from slow_1p08V_125C, with min equal to typ. A select arc with a `when` is written with `if` from its sdf_cond. A three-state path gives six values, enable delays for the edges into 0 and 1 and disable delays for the edges into z. The writer stops with one line, and writes nothing, on a Liberty it cannot read or an arc that one library has and the other lacks.
+
+## Benches
+
+Two command benches of signoff/nest_slice.toml give the specification's swing and driven rows. signoff runs each at both corners on its own extraction of the cells, with the header and netlist that it writes.
+
+benches/swing.tcl CELL fills benches/swing.sp for any cell of cells/topology.tsv. The cell runs through every input vector in binary order, each held 20 ns, with four sg13g2_inv_1 on each output, and every output is read one step before the next edge. The level meant at each vector comes from the cell's function in cells/topology.tsv, and a three-state output is not read while off. The bench prints the highest output meant as 0 (low_pct) and the lowest meant as 1 (high_pct) in % of vdd.
+
+benches/driven.tcl CELL drives every data and select pin of the cell through its own sg13g2_buf_1 from a 0.0966 ns ramp or a level. It takes each data edge in each side state that moves the output and each select edge in each state that its `when` arcs name, at 0.001 pF, 0.0234 pF and the cell's max_capacitance (0.0297 pF for ns_mux2i_gdi_1, with only two index points below it). The same circuit goes to OpenSTA through the kit's and the project's Liberty of that corner, with the held pins set by case analysis so that the matching `when` arc is used. The bench prints the largest difference between the two path delays in % of OpenSTA's (error_pct), and one line for each point.
+
+| row | figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| swing_mux2i_gdi_low | highest output meant as 0, % of vdd (at most 5) | 0.0331 | 0.0427 |
+| swing_mux2i_gdi_high | lowest output meant as 1, % of vdd (at least 95) | 99.889 | 99.883 |
+| swing_mux2i_gdi_high_mismatch | the same under 30 mismatch samples, the lowest | 99.717 | not run (typical corner only) |
+| swing_mux2_tg_low | highest output meant as 0, % of vdd (at most 5) | not run (slow corner only) | 0.0001 |
+| swing_mux2_tg_high | lowest output meant as 1, % of vdd (at least 95) | not run (slow corner only) | 100 |
+| driven_mux2i_gdi | largest difference from OpenSTA, % (at most 10) | 9.756 | 10.519 |
+
+These figures come from the signoff run of `make bench` recorded in reports/bench.md. driven_mux2i_gdi misses its bound of 10% at the slow corner. The worst point is S falling with A0 = 1 and A1 = 0 at 1 fF, where the sg13g2_buf_1 that holds A0 is in series with the pass PMOS and adds about 35% to the cell's part of the path (0.1118 ns against 0.0830 ns with an ideal source on A0, in a trial copy of the bench's deck with A0 and A1 on ideal sources). The Liberty's arc is taken with ideal sources, which signoff's arcs check holds it to, so the row stays on signoff/pending with that figure.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine, and does not carry its own copy of any check that it makes. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending with its reason. signoff/nest_slice.limits.toml holds the specification's corners, rows and goals and is locked (`signoff lock` compares it).
+
+The planted faults are patches in tests/faults/, each with a narrow build, and signoff's faults check requires each to fail the item named.
+
+| fault | change in a copy | build | must fail |
+|---|---|---|---|
+| mux_port_swap | S and A0 swapped on the .subckt line of ns_mux2i_gdi_1 | none | lvs, port order of ns_mux2i_gdi_1 |
+| gdi_cap_gate_only | the characteriser takes input capacitance from gate area | ns_mux2i_gdi_1's fragments from the saved runs | arcs, capacitance of A0 |
+| gdi_no_inverter | ns_mux2i_gdi_1's recipe, schematic and topology row without the restoring inverter (two devices, Y on the GDI node) | that cell's GDS and extraction | spec swing_mux2i_gdi_high |
+| tinv_enable_inverted | ns_tinv_1's layout and schematic with the stack gates on TE_B (NMOS) and TE (PMOS) | that cell's GDS and extraction | logic, ns_tinv_1 against its Verilog |
+| stale_view | the committed lef/ns_tinv_1.lef with one edge moved by a grid step | none | rebuilt, lef/ns_tinv_1.lef |
+
+## Bench
+
+`make bench` deletes build/ and times CI's steps from a clean build under `taskset -c 0,1` with NS_JOBS=2: `make cells`, `make extract`, each cell's characterisation at each corner, the merge and the Verilog, the project's tests and `make signoff`. It prints each step's time and writes reports/bench.md with the date and commit of the run, the time of each step against the specification's budget, and each cell's characterisation time, area and max_capacitance. The budgets are measured there and never asserted in tests.
