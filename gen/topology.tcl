@@ -50,8 +50,8 @@ proc topology::sizes {file cell} {
     return $sizes
 }
 
-# sg13 device lines inside one .subckt of a SPICE file, continuation lines joined
-proc topology::devices {file cell} {
+# the words of each line of a SPICE file, continuation lines joined
+proc topology::lines {file} {
     if {![file isfile $file]} {
         error "$file: missing"
     }
@@ -59,12 +59,15 @@ proc topology::devices {file cell} {
     set text [read $channel]
     close $channel
     regsub -all {\n\+} $text " " text
+    lmap line [split $text \n] {regexp -all -inline {\S+} $line}
+}
 
+# sg13 device lines inside one .subckt of a SPICE file
+proc topology::devices {file cell} {
     set inside 0
     set found 0
     set devices {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [lines $file] {
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
             set inside 1
@@ -118,17 +121,9 @@ proc topology::check {table cell schematic extracted} {
     return $expected
 }
 
-# the port order of one .subckt, continuation lines joined
+# the port order of one .subckt
 proc topology::ports {file cell} {
-    if {![file isfile $file]} {
-        error "$file: missing"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [lines $file] {
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
             return [lmap word [lrange $words 2 end] {if {[string match *=* $word]} break; set word}]
         }
