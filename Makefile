@@ -9,19 +9,22 @@ CHAR_CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(foreach corner,$(CORNERS),build/lib/ns_$(corner).lib)
 VERILOG := build/verilog/ns_cells.v
+DEMO_RESULTS := build/demo/flow/results/ihp-sg13g2/ns_demo/base
+DEMO_INPUTS := $(wildcard demo/rtl/*.v demo/flow/*) build/lib/ns_typ_1p20V_25C.lib \
+	$(foreach cell,$(CELLS),build/lef/$(cell).lef build/gds/$(cell).gds)
 
 GENERATOR := gen/make_cell.tcl gen/template.tcl gen/draw.tcl gen/topology.tcl gen/lef.tcl \
 	template/sg13g2.tmpl cells/topology.tsv
 CHARACTERISER := $(filter-out char/verilog.tcl char/liberty_reader.tcl,$(wildcard char/*.tcl char/decks/*.sp)) gen/topology.tcl cells/topology.tsv \
 	signoff/nest_slice.limits.toml
 
-.PHONY: all cells extract lib verilog views test tests signoff bench clean \
+.PHONY: all cells extract lib verilog demo views test tests signoff bench clean \
 	tools-magic tools-signoff tools-tclsh tools-ngspice tools-klayout tools-patch \
-	tools-sta tools-taskset
+	tools-sta tools-taskset tools-openroad tools-yosys
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells lib verilog
+all: cells lib verilog demo
 
 # a missing tool stops make with its name
 tools-%:
@@ -71,6 +74,23 @@ verilog: $(VERILOG)
 $(VERILOG): $(LIBS) char/verilog.tcl char/liberty_reader.tcl char/cell.tcl char/pool.tcl gen/topology.tcl cells/topology.tsv | tools-tclsh
 	tclsh char/verilog.tcl $@ $(LIBS) $(CELLS)
 
+# ns_demo through OpenROAD-flow-scripts, from a clean work folder each time
+demo: build/demo/6_final.odb reports/demo_timing.md
+
+build/demo/6_final.odb build/demo/6_final.gds &: $(DEMO_INPUTS) | tools-openroad tools-yosys tools-klayout
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
+	rm -rf build/demo
+	mkdir -p build/demo
+	cd build/demo && env -u MAKEFLAGS -u MFLAGS -u MAKEOVERRIDES make -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/demo/flow/config.mk NS_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/demo/flow \
+		>flow.log 2>&1 || { tail -n 20 flow.log >&2; echo "make: the flow failed, build/demo/flow.log" >&2; exit 1; }
+	cp $(DEMO_RESULTS)/6_final.odb $(DEMO_RESULTS)/6_final.gds $(DEMO_RESULTS)/6_final.sdc \
+		$(DEMO_RESULTS)/6_final.spef $(DEMO_RESULTS)/6_final.v build/demo/
+
+reports/demo_timing.md: build/demo/6_final.odb demo/flow/timing.tcl | tools-openroad
+	openroad -no_init -no_splash -exit demo/flow/timing.tcl >build/demo/timing.log 2>&1 || \
+		{ tail -n 20 build/demo/timing.log >&2; exit 1; }
+
 # committed copies of the built views, for a commit and never in CI
 views: cells lib verilog
 	mkdir -p mag lef lib verilog
@@ -79,10 +99,10 @@ views: cells lib verilog
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-tests: extract lib verilog | tools-tclsh tools-magic tools-klayout tools-patch tools-ngspice tools-signoff
+tests: extract lib verilog demo | tools-tclsh tools-magic tools-klayout tools-patch tools-ngspice tools-signoff
 	tclsh tests/run.tcl
 
-signoff: cells lib verilog | tools-signoff tools-ngspice tools-sta
+signoff: cells lib verilog demo | tools-signoff tools-ngspice tools-sta
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG) > build/signoff.txt 2>&1; status=$$?; cat build/signoff.txt; \

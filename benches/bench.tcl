@@ -181,6 +181,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     dict set times characterise $char_total
 
     foreach {name command} {
+        demo {make demo}
         tests {tclsh tests/run.tcl}
         signoff {make signoff}
     } {

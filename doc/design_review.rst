@@ -3,7 +3,7 @@ Design review
 
 The specification was reviewed in one round before any cell was drawn, looking at ordinary operation, at limits, errors and mode changes, and at the budgets. A second review of the plan filed four cases against ns_keep_1, ns_tbuf_2 and ns_mux2_gdifb_1, and each was checked with one ngspice run on trial schematics at trial sizes (no parasitics). Those runs were made with ``tclsh benches/review/run.tcl`` from the repository root on 2026-12-20. Cases 1 to 3 ran at slow_1p08V_125C and case 4 at typ_1p20V_25C.
 
-When the characteriser was built, one more reviewer, given only the specification and the characterisation plan, worked the plan through with short ngspice decks on the extracted netlists. Its six findings are the last six rows.
+When the characteriser was built, one more reviewer, given only the specification and the characterisation plan, worked the plan through with short ngspice decks on the extracted netlists. Its six findings are the rows from "Energy until the output settles drops the creep" to "A fault caught for another reason". The rows after them were found while each later step was built, the last three while ns_demo was first placed and routed.
 
 Every finding is listed once below with the test or run that covers it. A test that arrives with a later step names that step of the specification's Order of work section.
 
@@ -221,3 +221,18 @@ Every finding is listed once below with the test or run that covers it. A test t
      - low
      - The fault builds name only the GDS and extraction targets of their cell, as the row on fault builds requires.
      - signoff's faults check on tinv_enable_inverted and gdi_no_inverter.
+   * - Supply pins of kept cells left open in ns_demo
+     - In the first routed run every project cell's VDD and VSS were on nets of their own (LVS: 630 nets in the layout, 662 in the schematic), because global_connect skips an instance marked dont_touch (ODB-0383).
+     - high
+     - demo/flow/keep_cells.tcl connects VDD and VSS with the platform's own rules before it marks the project's cells, and stops on a cell without both.
+     - signoff's routed check (lvs) on ns_demo in every CI run.
+   * - Second driver of a shared line taken for dead logic
+     - In a trial run of ns_demo, eliminate_dead_logic removed one ns_tinv_1 of each shared line, and with it every ns_mux2i_gdi_1 and the words that fed them (28 instances), so the block held no GDI mux.
+     - high
+     - Every project cell is marked dont_touch before the floorplan, so it stays as the netlist places it.
+     - signoff's routed check (uses of each row cell), and demo/flow/timing.tcl stops when a central cell is missing from the routed database.
+   * - Two drivers of a line stop synthesis
+     - yosys's check counts two ns_tinv_1 outputs on one wire as conflicting drivers, and the flow's synthesis stops on it.
+     - low
+     - Each driver is wrapped in ns_demo_driver with an inout port, which synthesis keeps (SYNTH_KEEP_MODULES).
+     - ``make demo`` in every CI run.

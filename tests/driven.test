@@ -353,10 +353,6 @@ proc deck_delays {} {
 }
 
 # within 2 %; the two edges of this point differ by about 9 %
-proc close_to {reference value tolerance} {
-    expr {abs($value - $reference) <= $tolerance * abs($reference)}
-}
-
 test driven-crosscheck-deck {the bench's delays agree with a separately written deck, edge for edge} -body {
     lassign [bench_delays] bench_rise bench_fall
     lassign [deck_delays] deck_rise deck_fall
@@ -365,60 +361,6 @@ test driven-crosscheck-deck {the bench's delays agree with a separately written 
     list [close_to $deck_rise $bench_rise 0.02] [close_to $deck_fall $bench_fall 0.02] \
         [close_to $deck_fall $bench_rise 0.02] [close_to $deck_rise $bench_fall 0.02]
 } -result {1 1 0 0}
-
-# one table of a Liberty cell, with its indices
-proc liberty_table {file cell pin related when name} {
-    set text [read_text $file]
-    set start [string first "cell ($cell)" $text]
-    if {$start < 0} {
-        error "$file: no cell $cell"
-    }
-    set end [string first "\n  cell (" $text [expr {$start + 1}]]
-    set text [string range $text $start [expr {$end < 0 ? "end" : $end}]]
-    foreach {name_found body} [groups $text pin] {
-        if {$name_found ne $pin} continue
-        foreach {unused timing} [groups $body timing] {
-            if {[attribute $timing related_pin] ne $related || [attribute $timing when] ne $when} continue
-            foreach {template table} [groups $timing $name] {
-                regexp {index_1\s*\(\s*"([^"]*)"} $table -> index_1
-                regexp {index_2\s*\(\s*"([^"]*)"} $table -> index_2
-                regexp {values\s*\((.*)\)\s*;} $table -> values
-                set rows [lmap {whole row} [regexp -all -inline {"([^"]*)"} $values] {split [string map {" " ""} $row] ,}]
-                return [list [split [string map {" " ""} $index_1] ,] [split [string map {" " ""} $index_2] ,] $rows]
-            }
-        }
-    }
-    error "$file: $cell/$pin has no $name from $related when '$when'"
-}
-
-proc pin_capacitance {file cell pin attribute} {
-    set text [read_text $file]
-    set start [string first "cell ($cell)" $text]
-    set end [string first "\n  cell (" $text [expr {$start + 1}]]
-    set text [string range $text $start [expr {$end < 0 ? "end" : $end}]]
-    foreach {name body} [groups $text pin] {
-        if {$name eq $pin} {
-            return [attribute $body $attribute]
-        }
-    }
-    error "$file: no pin $pin"
-}
-
-# straight lines between the neighbouring index points in both directions
-proc by_hand {table slew load} {
-    lassign $table slews loads rows
-    foreach {axis value} [list slews $slew loads $load] {
-        set list [set $axis]
-        for {set index 0} {$index < [llength $list] - 2 && [lindex $list $index+1] < $value} {incr index} {}
-        set ${axis}_index $index
-        set ${axis}_share [expr {($value - [lindex $list $index]) / ([lindex $list $index+1] - [lindex $list $index])}]
-    }
-    set row [lindex $rows $slews_index]
-    set next [lindex $rows $slews_index+1]
-    set low [expr {[lindex $row $loads_index] + $loads_share * ([lindex $row $loads_index+1] - [lindex $row $loads_index])}]
-    set high [expr {[lindex $next $loads_index] + $loads_share * ([lindex $next $loads_index+1] - [lindex $next $loads_index])}]
-    expr {$low + $slews_share * ($high - $low)}
-}
 
 proc hand_path {edge} {
     global kit root load

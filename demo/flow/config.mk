@@ -1,0 +1,33 @@
+export DESIGN_NAME = ns_demo
+export DESIGN_NICKNAME = ns_demo
+export PLATFORM = ihp-sg13g2
+
+NS_CELLS = ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tap_1
+
+export VERILOG_FILES = $(NS_ROOT)/demo/rtl/ns_demo.v $(NS_ROOT)/demo/rtl/ns_tap_1.v
+export SDC_FILE = $(NS_ROOT)/demo/flow/constraint.sdc
+
+export ADDITIONAL_LEFS = $(foreach cell,$(NS_CELLS),$(NS_ROOT)/build/lef/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(NS_CELLS),$(NS_ROOT)/build/gds/$(cell).gds)
+
+# the platform folds only the corner lists into its Liberty
+export ADDITIONAL_LIBS = $(NS_ROOT)/build/lib/ns_typ_1p20V_25C.lib
+export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
+
+# the project's cells are placed by name only, never by abc or the resizer
+export DONT_USE_CELLS = $(NS_CELLS)
+
+export SYNTH_KEEP_MODULES = ns_demo_driver
+
+# the grid step needs a core of about 100 um, whatever the block's size
+export DIE_AREA = 0 0 150 150
+export CORE_AREA = 17.5 17.5 132.5 132.5
+export PLACE_DENSITY = 0.60
+
+# the floorplan removes what it takes for dead logic
+export PRE_FLOORPLAN_TCL = $(NS_ROOT)/demo/flow/keep_cells.tcl
+
+# decap cells break M1.b in the kit's deck
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export OR_SEED = 20261220

@@ -17,12 +17,12 @@ Every cell stays clean under a block's power grid, which drops a via stack on ea
 
 ## Use
 
-The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts in the tests), OpenSTA (`sta`, for the driven bench), `patch`, `taskset` (for `make bench` only) and `signoff`, with the kit under $PDK_ROOT/ihp-sg13g2.
+The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts in the tests), OpenSTA (`sta`, for the driven bench), OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME (for ns_demo), `patch`, `taskset` (for `make bench` only) and `signoff`, with the kit under $PDK_ROOT/ihp-sg13g2.
 
     make
     make test
 
-`make` draws every cell into build/ (build/mag, build/lef, build/gds), characterises the central cells (build/lib) and writes their Verilog models (build/verilog/ns_cells.v). Magic's output for each cell goes to build/log/CELL.magic.log, and make prints one line a cell. `make test` runs the project's tcltest suites and then `signoff run signoff/nest_slice.toml`. The suites cover the template reader and its limits between keys, the generator's strip and band arithmetic, the device counts on the netlists that `signoff extract` writes, the LEF's cuts against the GDS and its spaces to a power grid, the shapes that cross a cell's edge, a reloaded .mag against the GDS, a check that every template key is read while drawing, the characteriser's reading of ngspice logs, its choice of side states and capacitances and its ngspice environment, the cross-checks of a delay, a pin capacitance, an energy and a leakage against a separate deck or a hand calculation, the Verilog writer against both libraries, the swing and driven benches with a separate deck for each, the two-device copy of the GDI mux that the fault gdi_no_inverter draws, and the report of `make bench`. signoff/pending is printed before the run. `make views` copies the built .mag, LEF, Liberty and Verilog files into mag/, lef/, lib/ and verilog/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
+`make` draws every cell into build/ (build/mag, build/lef, build/gds), characterises the central cells (build/lib), writes their Verilog models (build/verilog/ns_cells.v) and places and routes the block ns_demo (build/demo). Magic's output for each cell goes to build/log/CELL.magic.log, and make prints one line a cell. `make test` builds ns_demo, runs the project's tcltest suites and then `signoff run signoff/nest_slice.toml`. The suites cover the template reader and its limits between keys, the generator's strip and band arithmetic, the device counts on the netlists that `signoff extract` writes, the LEF's cuts against the GDS and its spaces to a power grid, the shapes that cross a cell's edge, a reloaded .mag against the GDS, a check that every template key is read while drawing, the characteriser's reading of ngspice logs, its choice of side states and capacitances and its ngspice environment, the cross-checks of a delay, a pin capacitance, an energy and a leakage against a separate deck or a hand calculation, the Verilog writer against both libraries, the swing and driven benches with a separate deck for each, the two-device copy of the GDI mux that the fault gdi_no_inverter draws, the GDI stage of ns_demo's timing report against the Liberty by hand, and the report of `make bench`. signoff/pending is printed before the run. `make views` copies the built .mag, LEF, Liberty and Verilog files into mag/, lef/, lib/ and verilog/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
 
 ## Characterisation
 
@@ -78,6 +78,22 @@ The planted faults are patches in tests/faults/, each with a narrow build, and s
 | tinv_enable_inverted | ns_tinv_1's layout and schematic with the stack gates on TE_B (NMOS) and TE (PMOS) | that cell's GDS and extraction | logic, ns_tinv_1 against its Verilog |
 | stale_view | the committed lef/ns_tinv_1.lef with one edge moved by a grid step | none | rebuilt, lef/ns_tinv_1.lef |
 
+## ns_demo
+
+ns_demo is a four-bit datapath in which kit flip-flops drive the select of every ns_mux2i_gdi_1 and ns_mux2_tg_1 and the enable of every ns_tinv_1, and two ns_tinv_1 per bit share a line that a flip-flop samples (demo/README.md gives its ports). `make demo` places and routes it with OpenROAD-flow-scripts on the ihp-sg13g2 platform, with the project's LEF, GDS and typical Liberty from build/, in build/demo/, and writes reports/demo_timing.md from the routed database at typ_1p20V_25C. signoff's routed check runs the kit's DRC and LVS decks on build/demo/6_final.gds and 6_final.odb and requires every row cell of the library in it.
+
+| figure | value |
+|---|---|
+| die, core | 150 um by 150 um, core set from 17.5 um to 132.5 um (rows from 17.76 um to 132.48 um in x and 18.90 um to 132.30 um in y) |
+| project cells | 4 ns_mux2i_gdi_1, 4 ns_mux2_tg_1, 8 ns_tinv_1, 4 ns_tap_1 (203.21 um2) |
+| kit cells | 75 (23 sg13g2_dfrbpq_1, 1758.15 um2), and fill |
+| clock period | 2.0 ns |
+| worst setup slack | 1.001 ns (through an ns_mux2i_gdi_1, S to Y) |
+| worst hold slack | 0.293 ns |
+| `make demo` under `taskset -c 0,1` | 2 min 48 s (168 s, on 2026-12-20) |
+
+These figures come from reports/demo_timing.md as written by `make demo` for this commit. The block is not signed off as a block; its timing is for information.
+
 ## Bench
 
-`make bench` deletes build/ and times CI's steps from a clean build under `taskset -c 0,1` with NS_JOBS=2: `make cells`, `make extract`, each cell's characterisation at each corner, the merge and the Verilog, the project's tests and `make signoff`. It prints each step's time and writes reports/bench.md with the date and commit of the run, the time of each step against the specification's budget, and each cell's characterisation time, area and max_capacitance. The budgets are measured there and never asserted in tests.
+`make bench` deletes build/ and times CI's steps from a clean build under `taskset -c 0,1` with NS_JOBS=2: `make cells`, `make extract`, each cell's characterisation at each corner, the merge and the Verilog, `make demo`, the project's tests and `make signoff`. It prints each step's time and writes reports/bench.md with the date and commit of the run, the time of each step against the specification's budget, and each cell's characterisation time, area and max_capacitance. The budgets are measured there and never asserted in tests.
