@@ -10,7 +10,8 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(foreach corner,$(CORNERS),build/lib/ns_$(corner).lib)
 VERILOG := build/verilog/ns_cells.v
 DEMO_RESULTS := build/demo/flow/results/ihp-sg13g2/ns_demo/base
-DEMO_INPUTS := $(wildcard demo/rtl/*.v demo/flow/*) build/lib/ns_typ_1p20V_25C.lib \
+DEMO_INPUTS := $(wildcard demo/rtl/*.v demo/flow/*) demo/stress.tcl $(CONFIG) cells/topology.tsv \
+	build/lib/ns_typ_1p20V_25C.lib \
 	$(foreach cell,$(CELLS),build/lef/$(cell).lef build/gds/$(cell).gds)
 
 GENERATOR := gen/make_cell.tcl gen/template.tcl gen/draw.tcl gen/topology.tcl gen/lef.tcl \
@@ -80,9 +81,10 @@ demo: build/demo/6_final.odb reports/demo_timing.md
 build/demo/6_final.odb build/demo/6_final.gds &: $(DEMO_INPUTS) | tools-openroad tools-yosys tools-klayout
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "make: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
 	rm -rf build/demo
-	mkdir -p build/demo
+	tclsh demo/stress.tcl build/demo/stress
 	cd build/demo && env -u MAKEFLAGS -u MFLAGS -u MAKEOVERRIDES make -f $(FLOW_HOME)/Makefile \
-		DESIGN_CONFIG=$(CURDIR)/demo/flow/config.mk NS_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/demo/flow \
+		DESIGN_CONFIG=$(CURDIR)/demo/flow/config.mk NS_ROOT=$(CURDIR) NS_CELLS="$(CELLS)" \
+		WORK_HOME=$(CURDIR)/build/demo/flow \
 		>flow.log 2>&1 || { tail -n 20 flow.log >&2; echo "make: the flow failed, build/demo/flow.log" >&2; exit 1; }
 	cp $(DEMO_RESULTS)/6_final.odb $(DEMO_RESULTS)/6_final.gds $(DEMO_RESULTS)/6_final.sdc \
 		$(DEMO_RESULTS)/6_final.spef $(DEMO_RESULTS)/6_final.v build/demo/

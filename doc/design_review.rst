@@ -3,7 +3,7 @@ Design review
 
 The specification was reviewed in one round before any cell was drawn, looking at ordinary operation, at limits, errors and mode changes, and at the budgets. A second review of the plan filed four cases against ns_keep_1, ns_tbuf_2 and ns_mux2_gdifb_1, and each was checked with one ngspice run on trial schematics at trial sizes (no parasitics). Those runs were made with ``tclsh benches/review/run.tcl`` from the repository root on 2026-12-20. Cases 1 to 3 ran at slow_1p08V_125C and case 4 at typ_1p20V_25C.
 
-When the characteriser was built, one more reviewer, given only the specification and the characterisation plan, worked the plan through with short ngspice decks on the extracted netlists. Its six findings are the rows from "Energy until the output settles drops the creep" to "A fault caught for another reason". The rows after them were found while each later step was built, the last three while ns_demo was first placed and routed.
+When the characteriser was built, one more reviewer, given only the specification and the characterisation plan, worked the plan through with short ngspice decks on the extracted netlists. Its six findings are the rows from "Energy until the output settles drops the creep" to "A fault caught for another reason". The rows after them were found while each later step was built.
 
 Every finding is listed once below with the test or run that covers it. A test that arrives with a later step names that step of the specification's Order of work section.
 
@@ -236,3 +236,18 @@ Every finding is listed once below with the test or run that covers it. A test t
      - low
      - Each driver is wrapped in ns_demo_driver with an inout port, which synthesis keeps (SYNTH_KEEP_MODULES).
      - ``make demo`` in every CI run.
+   * - Tap strap against the grid's pad of its own net
+     - With ns_tap_1 fixed under the TopMetal1 stripes at every site offset, the kit's deck found M4.a and M4.b where a strap running into its own rail overlapped the grid's Metal4 pad of the same net by less than about 0.138 um or ended 0 to 0.21 um beyond the pad's end. The router does not flag same-net shapes.
+     - high
+     - Each strap stops metal4_strap_end (0.355 um) short of both rails and joins its own rail through its via stack; the reader refuses a strap end closer to a rail or one that no longer covers its Via3 pad. tests/grid.test checks shapes of either supply net against the grid's pads on both rails.
+     - signoff's routed check on ns_demo with every row cell under the stripes at every site step, in four orientations, under both nets; a trial run of that block with the old straps failed it (M4.a 4, M4.b 9). tests/grid.test (own_strap_into_rail, own_strap_one_step_longer) and tests/template.test (strap_end_short, strap_end_past_via).
+   * - Template values that fail only at abutment
+     - In a draw of 60 one-key edits (seed 20261221), diffusion_side 0.07, metal1_space 0.25 and 0.255, rail_width 0.53 and psd_band_top 3.515 and 3.56 passed the reader and Magic's DRC but failed the kit's deck at abutment, and cell_width_ns_tinv_1 1.92 stopped make with an empty reason.
+     - medium
+     - The reader holds rail_width and psd_band_top to the kit's 0.44 and 3.60, diffusion_side to half of diffusion_space, and every pad and line that the strip, via and track keys place near a side to half its layer's space from it. ns_tinv_1 and ns_mux2_tg_1 stop on a strip or output via too close to a side, and gen/make_cell.tcl lists Magic's errors over the whole cell.
+     - tests/template.test (a case one step past each limit, the draw's values, generator-strip-past-side) and tests/draw.test.
+   * - Kept cells stop the resizer
+     - With the copies under the stripes, timing-driven global placement stopped on RSZ-3006, because the resizer cannot buffer a net before the pin of an instance marked dont_touch.
+     - medium
+     - demo/flow/release_cells.tcl clears the mark after the floorplan on every project cell but ns_tap_1, and demo/flow/timing.tcl stops when a copy of the plan is missing or is another cell in the routed database.
+     - ``make demo`` in every CI run, and signoff's routed check (uses of each row cell).

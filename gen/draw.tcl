@@ -1,4 +1,16 @@
 namespace eval draw {
+    # the name of each layer and the space its shapes keep to a mirrored neighbour's
+    variable side_space {
+        m1 {Metal1 metal1_space}
+        m2 {Metal2 metal_space}
+        m3 {Metal3 metal_space}
+        m4 {Metal4 metal_space}
+        via1 {Via1 cut_space}
+        via2 {Via2 cut_space}
+        via3 {Via3 cut_space}
+    }
+    # the width of the cell being drawn
+    variable cell_width ""
     variable ports {}
     # mask hints in the cell's internal units, as the .mag must carry them
     variable hints {}
@@ -27,6 +39,7 @@ proc draw::rect {layer x1 y1 x2 y2} {
 # boundary and the LEF properties of a row cell
 proc draw::boundary {width} {
     global t
+    variable cell_width $width
     box 0um 0um [um $width] [um $t(bit_pitch)]
     property FIXED_BBOX [box values]
     property LEFclass CORE
@@ -114,6 +127,52 @@ proc draw::band {kind w {align bottom}} {
     return [list $bottom [expr {$bottom + $w}]]
 }
 
+# a diffusion strip, named with its first and last columns, ends diffusion_side inside
+# both sides, so it keeps diffusion_space from a neighbour's (Act.b)
+proc draw::strip_inside {cell strip first last x1 x2} {
+    global t
+    variable cell_width
+    if {$cell_width eq ""} {
+        error "$cell: the $strip strip is checked before the cell boundary is drawn"
+    }
+    set side $t(diffusion_side)
+    if {$x1 < $side - 1e-9} {
+        error [format "%s: the %s strip starts at %.3f before its %s column, closer to the left side than diffusion_side %.3f" \
+            $cell $strip $x1 $first $side]
+    }
+    if {$x2 > $cell_width - $side + 1e-9} {
+        error [format "%s: the %s strip ends at %.3f after its %s column, past the cell width %.3f less diffusion_side %.3f (%.3f)" \
+            $cell $strip $x2 $last $cell_width $side [expr {$cell_width - $side}]]
+    }
+}
+
+# a pad or line keeps half its layer's space from both sides, a via measured at its cut
+proc draw::side_clear {cell shape layer x1 x2} {
+    global t
+    variable cell_width
+    variable side_space
+    if {$cell_width eq ""} {
+        error "$cell: the $shape is checked before the cell boundary is drawn"
+    }
+    if {![dict exists $side_space $layer]} {
+        error "$cell: no side space for layer '$layer'"
+    }
+    lassign [dict get $side_space $layer] name key
+    set least [expr {$t($key) / 2.0}]
+    if {[string match via* $layer]} {
+        set x1 [expr {$x1 + $template::via_cut_border}]
+        set x2 [expr {$x2 - $template::via_cut_border}]
+    }
+    if {$x1 < $least - 1e-9} {
+        error [format "%s: the %s of the %s starts at %.3f, closer to the left side than half of %s (%.3f)" \
+            $cell $name $shape $x1 $key $least]
+    }
+    if {$x2 > $cell_width - $least + 1e-9} {
+        error [format "%s: the %s of the %s ends at %.3f, past the cell width %.3f less half of %s (%.3f)" \
+            $cell $name $shape $x2 $cell_width $key [expr {$cell_width - $least}]]
+    }
+}
+
 proc draw::diffusion {kind x1 x2 y1 y2} {
     rect [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x1 $y1 $x2 $y2
 }
@@ -154,12 +213,14 @@ proc draw::poly_contact {x y direction} {
 }
 
 # a via centred on x y; the metal on both sides reaches via_end past it along direction,
-# and Metal1 under Via1 also reaches via_metal1_side past it across
+# and Metal1 under Via1 also reaches via_metal1_side past it across,
+# and the x extent of each of its three layers is returned
 proc draw::via {name x y direction} {
     global t
     set half [expr {$t(via_size) / 2.0}]
     set lower [dict get {via1 m1 via2 m2 via3 m3} $name]
     set upper [dict get {via1 m2 via2 m3 via3 m4} $name]
+    set extents {}
     foreach layer [list $lower $upper] {
         set along [expr {$half + $t(via_end)}]
         set across $half
@@ -168,11 +229,15 @@ proc draw::via {name x y direction} {
         }
         if {$direction eq "h"} {
             rect $layer [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]
+            lappend extents $layer [expr {$x - $along}] [expr {$x + $along}]
         } else {
             rect $layer [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
+            lappend extents $layer [expr {$x - $across}] [expr {$x + $across}]
         }
     }
     rect $name [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    lappend extents $name [expr {$x - $half}] [expr {$x + $half}]
+    return $extents
 }
 
 # a horizontal data pin on its Metal2 track, from x1 to x2

@@ -78,7 +78,14 @@ drc check
 drc catchup
 set count [drc list count total]
 if {$count != 0} {
+    # drc listall reports only inside the box, which the recipe left on its last shape,
+    # so the box takes the cell's extent as selected after the check, errors included
+    select top cell
+    box {*}[select bbox]
     set errors [drc listall why]
+    if {[llength $errors] == 0} {
+        stop "$recipe: Magic drc(full) counts $count errors but lists none inside the cell's extent [select bbox]"
+    }
     set first [lindex $errors 0]
     set place [lmap value [lindex $errors 1 0] {format %.3f $value}]
     stop "$recipe: Magic drc(full) finds $count errors, first '$first' at $place um"

@@ -68,22 +68,22 @@ rect 172 71 212 80
 rect 76 636 116 676
 rect 172 80 212 120
 << metal4 >>
-rect 72 676 120 756
+rect 72 676 120 685
 rect 72 636 76 676
 rect 116 636 120 676
 rect 72 71 120 636
 rect 168 120 216 685
 rect 168 80 172 120
 rect 212 80 216 120
-rect 168 0 216 80
+rect 168 71 216 80
 << labels >>
 rlabel metal1 0 712 288 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 288 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal4 72 71 120 756 0 VDD
+rlabel metal4 72 71 120 685 0 VDD
 port 1 nsew power bidirectional
-rlabel metal4 168 0 216 685 0 VSS
+rlabel metal4 168 71 216 685 0 VSS
 port 2 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 288 756

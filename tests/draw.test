@@ -58,4 +58,40 @@ test draw-rect-narrow-metal4-height {a Metal4 line one grid step too low is refu
     draw::rect m4 0 0 1.0 [expr {$t(metal_width) - $t(grid)}]
 } -returnCodes error -result {m4 rectangle 0.000 0.000 1.000 0.195 is narrower than metal_width}
 
+# the side checks need only the cell width that draw::boundary records
+set draw::cell_width 2.40
+
+test draw-strip-at-side {a strip ending exactly diffusion_side inside the cell passes} -body {
+    draw::strip_inside ns_test_1 stack TE Z 0.15 2.25
+} -result {}
+
+test draw-strip-past-side {a strip one grid step past the cell width less diffusion_side is refused} -body {
+    draw::strip_inside ns_test_1 stack TE Z 0.15 2.255
+} -returnCodes error -result {ns_test_1: the stack strip ends at 2.255 after its Z column, past the cell width 2.400 less diffusion_side 0.150 (2.250)}
+
+test draw-strip-before-side {a strip starting one grid step short of diffusion_side is refused} -body {
+    draw::strip_inside ns_test_1 stack TE Z 0.145 2.25
+} -returnCodes error -result {ns_test_1: the stack strip starts at 0.145 before its TE column, closer to the left side than diffusion_side 0.150}
+
+test draw-side-clear-via-at-limit {a Via1 whose cut is half of cut_space from the side passes} -body {
+    draw::side_clear ns_test_1 "select pad" via1 0.105 0.305
+} -result {}
+
+test draw-side-clear-via-past {a Via1 whose cut is one grid step closer is refused, by its cut's edge} -body {
+    draw::side_clear ns_test_1 "select pad" via1 0.100 0.300
+} -returnCodes error -result {ns_test_1: the Via1 of the select pad starts at 0.105, closer to the left side than half of cut_space (0.110)}
+
+test draw-side-clear-metal2-right {a Metal2 pad one grid step past half of metal_space from the right side is refused} -body {
+    draw::side_clear ns_test_1 "Z via" m2 2.00 2.30
+} -returnCodes error -result {ns_test_1: the Metal2 of the Z via ends at 2.300, past the cell width 2.400 less half of metal_space (2.295)}
+
+test draw-side-clear-layer {a layer with no side space is refused} -body {
+    draw::side_clear ns_test_1 "gate" poly 1.0 1.13
+} -returnCodes error -result {ns_test_1: no side space for layer 'poly'}
+
+test draw-side-no-boundary {a side check before the boundary is drawn is refused} -body {
+    set draw::cell_width ""
+    draw::strip_inside ns_test_1 stack TE Z 0.15 2.25
+} -returnCodes error -result {ns_test_1: the stack strip is checked before the cell boundary is drawn}
+
 cleanupTests

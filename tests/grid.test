@@ -13,7 +13,8 @@ close $channel
 set drawn [string map {\" "" , " "} $list]
 
 # shapes of a LEF that come closer to the power grid's via stacks on the rails than their
-# layer's space; a strap may run into its own rail's pad, since both are the same Metal4
+# layer's space, whatever their net, since a strap that merges with its own net's pad by a
+# sliver or stops just past it breaks M4.a or M4.b as another net's would break M4.b
 proc grid_conflicts {file values} {
     if {![file isfile $file]} {
         error "$file: missing"
@@ -46,9 +47,6 @@ proc grid_conflicts {file values} {
             }
             lassign [dict get $limits $layer] reach space
             foreach {net edge} [list VSS 0.0 VDD $bit_pitch] {
-                if {$owner eq $net && $layer eq "Metal4"} {
-                    continue
-                }
                 if {$y2 < $edge - $reach} {
                     set gap [expr {$edge - $reach - $y2}]
                 } elseif {$y1 > $edge + $reach} {
@@ -77,8 +75,9 @@ foreach {name expected} {
     metal3_one_step_closer {{S Metal3 0.380 0.305 0.580 3.470 is 0.205 from the VSS grid pads}}
     metal2_one_step_closer {{A1 Metal2 0.000 0.350 0.720 0.550 is 0.205 from the VSS grid pads}}
     cut_one_step_closer {{VSS Via1 0.865 0.310 1.055 0.500 is 0.215 from the VSS grid pads}}
-    strap_one_step_longer {{VSS Metal4 0.840 0.000 1.080 3.430 is 0.205 from the VDD grid pads}}
-    own_strap_into_rail {}
+    strap_one_step_longer {{VSS Metal4 0.840 0.355 1.080 3.430 is 0.205 from the VDD grid pads}}
+    own_strap_into_rail {{VDD Metal4 0.360 0.355 0.600 3.780 is 0.000 from the VDD grid pads}}
+    own_strap_one_step_longer {{VSS Metal4 0.840 0.350 1.080 3.425 is 0.205 from the VSS grid pads}}
 } {
     test grid-case-$name "the case $name gives the conflicts expected" -body {
         grid_conflicts $cases/$name.lef $values

@@ -95,11 +95,116 @@ foreach {name key} {
     strap_past_tap_side metal4_strap_vss
     straps_too_close metal4_strap_vss
     strap_narrow metal4_strap_width
+    strap_end_short metal4_strap_end
+    strap_end_past_via metal4_strap_end
+    rail_narrower_than_kit rail_width
+    rail_wider_than_kit rail_width
+    rail_drawn rail_width
+    psd_band_below_kit psd_band_top
+    psd_band_above_kit psd_band_top
+    psd_band_drawn_low psd_band_top
+    psd_band_drawn psd_band_top
+    diffusion_side_past_half_space diffusion_side
+    diffusion_side_drawn diffusion_side
+    diffusion_side_moves_select_pad metal1_space
+    metal1_space_past_select_pad metal1_space
+    metal1_space_drawn metal1_space
+    metal1_space_drawn_far metal1_space
+    select_pad_long metal1_space
+    via_pad_past_data_column diffusion_side
+    metal3_track_s_at_side metal3_track_s
+    metal3_track_te_b_at_side metal3_track_te_b
 } {
     test template-$name "the reader refuses $name and names $key" -body {
         refusal [edited $name] $key
     } -result refused
 }
+
+# the side shapes as the reader places them, against the edges of the drawn cells' LEF
+test template-side-shapes-drawn {every side shape of the project's template has an edge where the built LEF has one} -body {
+    source $root/gen/lef.tcl
+    set values [template::read $good]
+    set layers {m1 Metal1 m2 Metal2 m3 Metal3 via1 Via1 via2 Via2 poly GatPoly}
+    set missing {}
+    set count 0
+    foreach {cell key shape layer side edge placed} [template::side_shapes $values] {
+        set channel [open $root/build/lef/$cell.lef r]
+        set shapes [lef::shapes [read $channel]]
+        close $channel
+        set found 0
+        dict for {owner rects} $shapes {
+            foreach rect $rects {
+                lassign $rect name x1 y1 x2 y2
+                if {$name eq [dict get $layers $layer] && abs(($side eq "left" ? $x1 : $x2) - $edge) < 1e-6} {
+                    set found 1
+                }
+            }
+        }
+        if {!$found} {
+            lappend missing [format "%s %s %s %s %.3f" $cell $shape $layer $side $edge]
+        }
+        incr count
+    }
+    list [expr {$count > 20}] $missing
+} -result {1 {}}
+
+test template-select-pad-today {the GDI select pad's Metal1, Metal2 and Via1 start 0.100, 0.105 and 0.110 from the side} -body {
+    set edges {}
+    foreach {cell key shape layer side edge placed} [template::side_shapes [template::read $good]] {
+        if {$shape eq "select pad"} {
+            lappend edges $layer [format %.3f $edge]
+        }
+    }
+    set edges
+} -result {m1 0.100 m2 0.105 via1 0.110}
+
+test template-side-shapes-missing-key {side shapes without metal1_space are refused} -body {
+    template::side_shapes [dict remove [template::read $good] metal1_space]
+} -returnCodes error -result {side shapes need metal1_space}
+
+# the kit's rails, read from its LEF, where every macro's VDD and VSS carry them
+test template-kit-rail {every sg13g2_stdcell macro's rails are kit_rail_width wide and centred on the bit edges} -body {
+    set file $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set widths [dict create]
+    set rails [dict create]
+    set macro ""
+    set pin ""
+    foreach line $lines {
+        set words [regexp -all -inline {[^\s;]+} $line]
+        if {[regexp {^MACRO (\S+)} $line -> name]} {
+            set macro $name
+            continue
+        }
+        if {$macro eq ""} {
+            continue
+        }
+        switch -- [lindex $words 0] {
+            SIZE { dict set widths $macro [lindex $words 1] }
+            PIN { set pin [lindex $words 1] }
+            RECT {
+                lassign [lrange $words 1 4] x1 y1 x2 y2
+                if {$pin in {VDD VSS} && $x1 <= 0 && $x2 >= [dict get $widths $macro]} {
+                    dict lappend rails "$macro $pin" [list $y1 $y2]
+                }
+            }
+        }
+    }
+    set wrong {}
+    foreach macro [dict keys $widths] {
+        foreach {pin edge} {VDD 3.78 VSS 0} {
+            set expected [list [expr {$edge - $template::kit_rail_width / 2.0}] [expr {$edge + $template::kit_rail_width / 2.0}]]
+            set found [expr {[dict exists $rails "$macro $pin"] ? [dict get $rails "$macro $pin"] : {}}]
+            if {[llength $found] != 1 || abs([lindex $found 0 0] - [lindex $expected 0]) > 1e-6
+                    || abs([lindex $found 0 1] - [lindex $expected 1]) > 1e-6} {
+                lappend wrong "$macro $pin $found"
+            }
+        }
+    }
+    list [expr {[dict size $widths] > 50}] $wrong
+} -result {1 {}}
 
 test template-empty {an empty template is refused} -body {
     refusal $cases/empty.tmpl ""
@@ -152,6 +257,13 @@ test generator-drc {make_cell stops on a cell that Magic's DRC flags, names the 
     lassign [generate [list CELL=ns_mux2i_gdi_1 BUILD=$build RECIPES=$root/tests/cases/generator_space]] status line
     list $status [string match "*M1.b*" $line] [llength [glob -nocomplain -directory $build */*]]
 } -result {1 1 0}
+
+test generator-strip-past-side {make_cell stops when ns_tinv_1's strip runs past its side, before Magic's DRC and with no view} -body {
+    set build [makeDirectory generator_strip]
+    set template [edited tinv_narrow]
+    lassign [generate [list CELL=ns_tinv_1 TEMPLATE=$template BUILD=$build]] status line
+    list $status $line [llength [glob -nocomplain -directory $build -type f */*]]
+} -match glob -result {1 {make_cell: */gen/cells/ns_tinv_1.tcl: ns_tinv_1: the enable inverter and stack strip ends at 1.975 after its Z column, past the cell width 1.920 less diffusion_side 0.150 (1.770)} 0}
 
 test generator-narrow-metal {a Metal1 line one step narrower than metal1_width stops the recipe before Magic's DRC} -body {
     set build [makeDirectory generator_narrow]

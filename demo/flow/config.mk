@@ -2,9 +2,10 @@ export DESIGN_NAME = ns_demo
 export DESIGN_NICKNAME = ns_demo
 export PLATFORM = ihp-sg13g2
 
-NS_CELLS = ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tap_1
+# NS_CELLS, the drawn cells, comes from the project's Makefile
 
 export VERILOG_FILES = $(NS_ROOT)/demo/rtl/ns_demo.v $(NS_ROOT)/demo/rtl/ns_tap_1.v
+export VERILOG_INCLUDE_DIRS = $(NS_ROOT)/build/demo/stress
 export SDC_FILE = $(NS_ROOT)/demo/flow/constraint.sdc
 
 export ADDITIONAL_LEFS = $(foreach cell,$(NS_CELLS),$(NS_ROOT)/build/lef/$(cell).lef)
@@ -19,13 +20,15 @@ export DONT_USE_CELLS = $(NS_CELLS)
 
 export SYNTH_KEEP_MODULES = ns_demo_driver
 
-# the grid step needs a core of about 100 um, whatever the block's size
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 17.5 17.5 132.5 132.5
+# room for the stress copies under three stripes of each net
+export DIE_AREA = 0 0 240 240
+export CORE_AREA = 17.5 17.5 222.5 222.5
 export PLACE_DENSITY = 0.60
 
 # the floorplan removes what it takes for dead logic
 export PRE_FLOORPLAN_TCL = $(NS_ROOT)/demo/flow/keep_cells.tcl
+export POST_FLOORPLAN_TCL = $(NS_ROOT)/demo/flow/release_cells.tcl
+export POST_PDN_TCL = $(NS_ROOT)/demo/flow/stress_place.tcl
 
 # decap cells break M1.b in the kit's deck
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

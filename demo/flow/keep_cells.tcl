@@ -1,7 +1,8 @@
 # ns_tap_1 has no output, and eliminate_dead_logic takes the second driver of
 # a shared line for dead logic, so every instance of a project cell is kept
-# as the netlist places it. global_connect skips an instance that is kept,
-# so the supplies are connected first, with the platform's own rules.
+# through the floorplan (release_cells.tcl ends it). global_connect skips an
+# instance that is kept, so the supplies are connected first, with the
+# platform's own rules.
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect

@@ -69,6 +69,48 @@ if {$violations eq ""} {
     set violations "none"
 }
 
+# every stress copy of the plan where stress_place.tcl fixed it, and its step from its stripe
+set plan_file build/demo/stress/stress.tsv
+set channel [open $plan_file r]
+set plan [split [string trim [read $channel]] \n]
+close $channel
+set stripes [dict create]
+foreach net_name {VDD VSS} {
+    foreach swire [[$block findNet $net_name] getSWires] {
+        foreach box [$swire getWires] {
+            if {![$box isVia] && [[$box getTechLayer] getName] eq "TopMetal1"
+                    && [$box yMax] - [$box yMin] > [$box xMax] - [$box xMin]
+                    && [$box xMin] >= [[$block getCoreArea] xMin] && [$box xMax] <= [[$block getCoreArea] xMax]} {
+                dict lappend stripes $net_name [list [$box xMin] [$box xMax]]
+            }
+        }
+    }
+}
+set stress [dict create]
+foreach line $plan {
+    if {[string index $line 0] eq "#"} {
+        continue
+    }
+    lassign [split $line \t] name cell net orient flip step
+    set inst [$block findInst $name]
+    if {$inst eq "NULL" || [[$inst getMaster] getName] ne $cell || [$inst getPlacementStatus] ne "FIRM"} {
+        error "timing: the stress copy $name is not a fixed $cell in the routed database"
+    }
+    set x [lindex [$inst getLocation] 0]
+    set width [[$inst getMaster] getWidth]
+    set offset ""
+    foreach stripe [dict get $stripes $net] {
+        lassign $stripe left right
+        if {$x + $width >= $left && $x <= $right} {
+            set offset [expr {double($x - $left) / $micron}]
+        }
+    }
+    if {$offset eq ""} {
+        error "timing: the stress copy $name is under no $net stripe"
+    }
+    dict lappend stress $cell [list $net [$inst getOrient] $offset]
+}
+
 set die [$block getDieArea]
 set core [$block getCoreArea]
 set commit [exec git rev-parse --short HEAD]
@@ -112,6 +154,22 @@ foreach name [lsort [dict keys $counts sg13g2_fill_*]] {
 }
 puts $out ""
 puts $out "Limit violations (report_check_types -max_capacitance -max_slew -max_fanout -violators): $violations"
+puts $out ""
+puts $out "## Copies under the TopMetal1 stripes"
+puts $out ""
+puts $out "Each row cell of signoff/nest_slice.toml is fixed by demo/flow/stress_place.tcl at every site step from one cell width left of a stripe to its right edge, in the four orientations, under stripes of both nets. The offset is the cell's left edge less the stripe's."
+puts $out ""
+puts $out "| cell | copies | under VDD | under VSS | orientations | offsets (um) |"
+puts $out "|---|---|---|---|---|---|"
+foreach cell [lsort [dict keys $stress]] {
+    set copies [dict get $stress $cell]
+    set nets [lmap copy $copies {lindex $copy 0}]
+    set offsets [lsort -real [lmap copy $copies {lindex $copy 2}]]
+    set orients [lsort -unique [lmap copy $copies {lindex $copy 1}]]
+    puts $out [format "| %s | %d | %d | %d | %s | %.2f to %.2f |" $cell [llength $copies] \
+        [llength [lsearch -all $nets VDD]] [llength [lsearch -all $nets VSS]] [join $orients {, }] \
+        [lindex $offsets 0] [lindex $offsets end]]
+}
 puts $out ""
 puts $out "## Worst path through an ns_mux2i_gdi_1"
 puts $out ""

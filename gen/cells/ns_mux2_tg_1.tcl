@@ -28,9 +28,8 @@ lassign $columns(select) x_select_rail x_select_gate x_sb
 lassign $columns(pass) x_left x_gate_s x_node x_gate_sb x_right
 lassign $columns(first) x_first_rail x_gate_node x_mb
 lassign $columns(second) x_second_rail x_gate_mb x_output
-if {[lindex $columns(second) end] + $t(diffusion_side) > $width + 1e-9} {
-    error "strips end at [lindex $columns(second) end], past the cell width $width less diffusion_side"
-}
+draw::strip_inside $cell "select inverter" rail SB $start(select) $end(select)
+draw::strip_inside $cell "output stage" rail X $start(second) $end(second)
 
 # every P band sits on pdiff_bottom, so the space above the transmission gates carries SB
 foreach {strip prefix} {select select pass pass first stage1 second stage2} {
@@ -121,7 +120,9 @@ draw::rect m1 $x_sb $y_sb [expr {$x_gate_sb_contact + $contact}] [expr {$y_sb + 
 
 # output on its track, A0 and A1 along their tracks to the crossing
 set x_output_via [expr {$x_output + $half_contact}]
-draw::via via1 $x_output_via $t(metal2_track_out) v
+foreach {layer left right} [draw::via via1 $x_output_via $t(metal2_track_out) v] {
+    draw::side_clear $cell "X via" $layer $left $right
+}
 set output_right [expr {$x_output_via + $metal2_half}]
 draw::metal2_pin X $t(metal2_track_out) [expr {$output_right - $t(pin_length)}] $output_right output
 draw::metal2_pin A0 $t(metal2_track_a0) [expr {$x_left_via - $metal2_half}] [expr {$x_fall + $metal2_half}] input

@@ -10,10 +10,8 @@ set metal2_half [expr {$t(metal_width) / 2.0}]
 
 # a block's power grid may drop its own via stack on either rail right here, so each strap's
 # stack stands off its rail until its pads and cuts keep their spaces from the grid's
-set offset [expr {max($t(power_grid_pad_reach) + $t(metal_space) + $via_along,
-    $t(power_grid_metal3_reach) + $t(metal_space) + $via_along,
-    $t(power_grid_cut_reach) + $t(cut_space) + $t(via_size) / 2.0 - $t(grid))}]
-set strap_end [expr {$t(power_grid_pad_reach) + $t(metal_space)}]
+set offset [template::tap_stack_offset $t(power_grid_pad_reach) $t(power_grid_metal3_reach) \
+    $t(power_grid_cut_reach) $t(metal_space) $t(cut_space) $t(via_size) $t(via_end) $t(grid)]
 
 foreach {net x y inward} [list VDD $t(metal4_strap_vdd) [expr {$pitch - $offset}] -1 \
         VSS $t(metal4_strap_vss) $offset 1] {
@@ -34,11 +32,9 @@ foreach {net x y inward} [list VDD $t(metal4_strap_vdd) [expr {$pitch - $offset}
             [expr {$x + $metal2_half}] [expr {max($near, $reach)}]
     }
 
-    # strap from its own rail to strap_end short of the other rail
-    set other_y [expr {$pitch - $rail_y}]
-    set end_y [expr {$other_y - $inward * $strap_end}]
-    set strap($net) [list [expr {$x - $half_strap}] [expr {min($rail_y, $end_y)}] \
-        [expr {$x + $half_strap}] [expr {max($rail_y, $end_y)}]]
+    # strap short of both rails, joined to its own through the stack
+    set strap($net) [list [expr {$x - $half_strap}] $t(metal4_strap_end) \
+        [expr {$x + $half_strap}] [expr {$pitch - $t(metal4_strap_end)}]]
     draw::rect m4 {*}$strap($net)
 }
 

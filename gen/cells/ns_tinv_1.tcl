@@ -15,6 +15,7 @@ set a_room [expr {$t(poly_contact_enclosure) + $half_contact + $pad_half + $t(me
 lassign [draw::walk $t(diffusion_side) [list c g c g g $a_room c]] \
     x_te x_enable x_rail x_stack_enable x_a x_z strip_end
 set x_split $x_rail
+draw::strip_inside $cell "enable inverter and stack" TE Z $t(diffusion_side) $strip_end
 
 # the enable inverter is narrower than the stack, so each band has a step at the rail contact
 foreach kind {n p} align {bottom top} {
@@ -80,7 +81,9 @@ draw::rect m1 $x_a_contact $t(metal2_track_a) [expr {$x_a_contact + $contact}] $
 set a_right [expr {$x_a_via + $via_along}]
 draw::metal2_pin Z $t(metal2_track_z) [expr {$x_z + $half_contact + $via_along - $t(pin_length)}] \
     [expr {$x_z + $half_contact + $via_along}] output
-draw::via via1 [expr {$x_z + $half_contact}] $t(metal2_track_z) h
+foreach {layer left right} [draw::via via1 [expr {$x_z + $half_contact}] $t(metal2_track_z) h] {
+    draw::side_clear $cell "Z via" $layer $left $right
+}
 draw::metal2_pin A $t(metal2_track_a) [expr {$a_right - $t(pin_length)}] $a_right input
 draw::metal3_pin TE_B $x_enable_track input
 draw::rail_pins $width

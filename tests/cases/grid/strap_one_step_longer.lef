@@ -6,7 +6,7 @@ MACRO ns_case_1
     DIRECTION INOUT ;
     PORT
       LAYER Metal4 ;
-        RECT 0.840 0.000 1.080 3.430 ;
+        RECT 0.840 0.355 1.080 3.430 ;
     END
   END VSS
 END ns_case_1

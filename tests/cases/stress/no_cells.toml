@@ -1,0 +1,4 @@
+include = "limits.toml"
+
+[library]
+layout = "build/gds/{cell}.gds"

@@ -13,7 +13,7 @@ nest-slice is a library of bit-sliced datapath cells for IHP SG13G2: GDI and tra
 
 Data pins (A0, A1, A, Y, X, Z) are on Metal2 on the template's horizontal tracks, the select S and the enable TE_B are on Metal3 on their vertical tracks, and VDD and VSS are the Metal1 rails. In ns_mux2_tg_1 the two transmission gates share their select columns, so A0 and A1 change bands between the outer columns. A1 rises on Metal2 at the right column and A0 falls one column further right, which lets both stay on one Metal2 layer. Device sizes and their reasons are in cells/topology.tsv.
 
-Every cell stays clean under a block's power grid, which drops a via stack on each rail under a TopMetal1 stripe at any x. Metal2 and Metal4 of another net keep 0.355 um from a bit edge and Metal3 0.31 um. In ns_tap_1 each strap runs from its own rail to 0.355 um short of the other, and its Via1 to Via3 stack stands 0.5 um off its rail so that its pads and cuts keep their spaces from the grid's on the same rail. The LEF gives every Via1, Via2 and Via3 cut, in the port of the pin it belongs to or as OBS, because Magic's LEF writer leaves cuts out and a router that cannot see them puts its own vias beside them. Everything not built yet is listed in signoff/pending.
+Every cell stays clean under a block's power grid, which drops a via stack on each rail under a TopMetal1 stripe at any x. Metal2 and Metal4 keep 0.355 um from a bit edge and Metal3 0.31 um, whatever their net. In ns_tap_1 each strap stops 0.355 um short of both rails (metal4_strap_end) and joins its own rail through a Via1 to Via3 stack that stands 0.5 um off the rail, so that its pads and cuts keep their spaces from the grid's on the same rail. A strap that ran into its own rail merged with the grid's Metal4 pad of the same net by a sliver or stopped just past its end, which the kit's deck flags as M4.a and M4.b. The LEF gives every Via1, Via2 and Via3 cut, in the port of the pin it belongs to or as OBS, because Magic's LEF writer leaves cuts out and a router that cannot see them puts its own vias beside them. Everything not built yet is listed in signoff/pending.
 
 ## Use
 
@@ -22,7 +22,7 @@ The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts i
     make
     make test
 
-`make` draws every cell into build/ (build/mag, build/lef, build/gds), characterises the central cells (build/lib), writes their Verilog models (build/verilog/ns_cells.v) and places and routes the block ns_demo (build/demo). Magic's output for each cell goes to build/log/CELL.magic.log, and make prints one line a cell. `make test` builds ns_demo, runs the project's tcltest suites and then `signoff run signoff/nest_slice.toml`. The suites cover the template reader and its limits between keys, the generator's strip and band arithmetic, the device counts on the netlists that `signoff extract` writes, the LEF's cuts against the GDS and its spaces to a power grid, the shapes that cross a cell's edge, a reloaded .mag against the GDS, a check that every template key is read while drawing, the characteriser's reading of ngspice logs, its choice of side states and capacitances and its ngspice environment, the cross-checks of a delay, a pin capacitance, an energy and a leakage against a separate deck or a hand calculation, the Verilog writer against both libraries, the swing and driven benches with a separate deck for each, the two-device copy of the GDI mux that the fault gdi_no_inverter draws, the GDI stage of ns_demo's timing report against the Liberty by hand, and the report of `make bench`. signoff/pending is printed before the run. `make views` copies the built .mag, LEF, Liberty and Verilog files into mag/, lef/, lib/ and verilog/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
+`make` draws every cell into build/ (build/mag, build/lef, build/gds), characterises the central cells (build/lib), writes their Verilog models (build/verilog/ns_cells.v) and places and routes the block ns_demo (build/demo). Magic's output for each cell goes to build/log/CELL.magic.log, and make prints one line a cell. `make test` builds ns_demo, runs the project's tcltest suites and then `signoff run signoff/nest_slice.toml`. The suites cover the template reader and its limits between keys, the generator's strip and band arithmetic, the device counts on the netlists that `signoff extract` writes, the LEF's cuts against the GDS and its spaces to a power grid on both rails whatever the net, the shapes that cross a cell's edge, a reloaded .mag against the GDS, a check that every template key is read while drawing, the characteriser's reading of ngspice logs, its choice of side states and capacitances and its ngspice environment, the cross-checks of a delay, a pin capacitance, an energy and a leakage against a separate deck or a hand calculation, the Verilog writer against both libraries, the swing and driven benches with a separate deck for each, the two-device copy of the GDI mux that the fault gdi_no_inverter draws, the generator of ns_demo's copies under the stripes, the GDI stage of ns_demo's timing report against the Liberty by hand, and the report of `make bench`. signoff/pending is printed before the run. `make views` copies the built .mag, LEF, Liberty and Verilog files into mag/, lef/, lib/ and verilog/ for a commit. CI never runs it, so signoff's rebuilt check finds a committed view that is out of date.
 
 ## Characterisation
 
@@ -44,6 +44,58 @@ Beside each fragment, build/char/CELL/CORNER/ holds energy.tsv (with the energy 
 ## Verilog
 
 `make verilog` writes build/verilog/ns_cells.v from both merged libraries with char/verilog.tcl, one module per cell with the ports of the kit's modules (no VDD or VSS). Combinational outputs are an assign of the Liberty function, ns_tinv_1 is notif0 on its active-low TE_B, and ns_tap_1 is an empty module, as the kit's fill cells are. Every specify delay is a min:typ:max triple taken at 0.0966 ns input transition and 0.0234 pF, typ from typ_1p20V_25C and max from slow_1p08V_125C, with min equal to typ. A select arc with a `when` is written with `if` from its sdf_cond. A three-state path gives six values, enable delays for the edges into 0 and 1 and disable delays for the edges into z. The writer stops with one line, and writes nothing, on a Liberty it cannot read or an arc that one library has and the other lacks.
+
+## Benches
+
+Two command benches of signoff/nest_slice.toml give the specification's swing and driven rows. signoff runs each at both corners on its own extraction of the cells, with the header and netlist that it writes.
+
+benches/swing.tcl CELL fills benches/swing.sp for any cell of cells/topology.tsv. The cell runs through every input vector in binary order, each held 20 ns, with four sg13g2_inv_1 on each output, and every output is read one step before the next edge. The level meant at each vector comes from the cell's function in cells/topology.tsv, and a three-state output is not read while off. The bench prints the highest output meant as 0 (low_pct) and the lowest meant as 1 (high_pct) in % of vdd.
+
+benches/driven.tcl CELL drives every data and select pin of the cell through its own sg13g2_buf_1 from a 0.0966 ns ramp or a level. It takes each data edge in each side state that moves the output and each select edge in each state that its `when` arcs name, at 0.001 pF, 0.0234 pF and the cell's max_capacitance (0.0297 pF for ns_mux2i_gdi_1, with only two index points below it). The same circuit goes to OpenSTA through the kit's and the project's Liberty of that corner, with the held pins set by case analysis so that the matching `when` arc is used. The bench prints the largest difference between the two path delays in % of OpenSTA's (error_pct), and one line for each point.
+
+| row | figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| swing_mux2i_gdi_low | highest output meant as 0, % of vdd (at most 5) | 0.0331 | 0.0427 |
+| swing_mux2i_gdi_high | lowest output meant as 1, % of vdd (at least 95) | 99.889 | 99.883 |
+| swing_mux2i_gdi_high_mismatch | the same under 30 mismatch samples, the lowest | 99.717 | not run (typical corner only) |
+| swing_mux2_tg_low | highest output meant as 0, % of vdd (at most 5) | not run (slow corner only) | 0.0001 |
+| swing_mux2_tg_high | lowest output meant as 1, % of vdd (at least 95) | not run (slow corner only) | 100 |
+| driven_mux2i_gdi | largest difference from OpenSTA, % (at most 10) | 9.756 | 10.519 |
+
+These figures come from the signoff run of `make bench` recorded in reports/bench.md. driven_mux2i_gdi misses its bound of 10% at the slow corner. The worst point is S falling with A0 = 1 and A1 = 0 at 1 fF, where the sg13g2_buf_1 that holds A0 is in series with the pass PMOS and adds about 35% to the cell's part of the path (0.1118 ns against 0.0830 ns with an ideal source on A0, in a trial copy of the bench's deck with A0 and A1 on ideal sources). The Liberty's arc is taken with ideal sources, which signoff's arcs check holds it to, so the row stays on signoff/pending with that figure.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the machine, and does not carry its own copy of any check that it makes. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending with its reason. signoff/nest_slice.limits.toml holds the specification's corners, rows and goals and is locked (`signoff lock` compares it).
+
+The planted faults are patches in tests/faults/, each with a narrow build, and signoff's faults check requires each to fail the item named.
+
+| fault | change in a copy | build | must fail |
+|---|---|---|---|
+| mux_port_swap | S and A0 swapped on the .subckt line of ns_mux2i_gdi_1 | none | lvs, port order of ns_mux2i_gdi_1 |
+| gdi_cap_gate_only | the characteriser takes input capacitance from gate area | ns_mux2i_gdi_1's fragments from the saved runs | arcs, capacitance of A0 |
+| gdi_no_inverter | ns_mux2i_gdi_1's recipe, schematic and topology row without the restoring inverter (two devices, Y on the GDI node) | that cell's GDS and extraction | spec swing_mux2i_gdi_high |
+| tinv_enable_inverted | ns_tinv_1's layout and schematic with the stack gates on TE_B (NMOS) and TE (PMOS) | that cell's GDS and extraction | logic, ns_tinv_1 against its Verilog |
+| stale_view | the committed lef/ns_tinv_1.lef with one edge moved by a grid step | none | rebuilt, lef/ns_tinv_1.lef |
+
+## ns_demo
+
+ns_demo is a four-bit datapath in which kit flip-flops drive the select of every ns_mux2i_gdi_1 and ns_mux2_tg_1 and the enable of every ns_tinv_1, and two ns_tinv_1 per bit share a line that a flip-flop samples (demo/README.md gives its ports). Beside this working logic it holds copies of every row cell of signoff/nest_slice.toml under the TopMetal1 stripes of the platform's grid, where the grid drops a via stack on every rail. Each cell's left edge steps one site at a time from one cell width left of a stripe to the stripe's right edge, in the four orientations and under stripes of both nets, because a cell can be clean at one offset from such a stack and fail at another. The copies are chained from kit flip-flops to a kit flip-flop, so every pin is connected.
+
+`make demo` generates the copies (demo/stress.tcl), places and routes the block with OpenROAD-flow-scripts on the ihp-sg13g2 platform, with the project's LEF, GDS and typical Liberty from build/, in build/demo/, and writes reports/demo_timing.md from the routed database at typ_1p20V_25C. signoff's routed check runs the kit's DRC and LVS decks on build/demo/6_final.gds and 6_final.odb and requires every row cell of the library in it.
+
+| figure | value |
+|---|---|
+| die, core | 240 um by 240 um, core set from 17.5 um to 222.5 um |
+| project cells, working logic | 4 ns_mux2i_gdi_1, 4 ns_mux2_tg_1, 8 ns_tinv_1, 4 ns_tap_1 |
+| project cells, copies under the stripes | 80 ns_mux2i_gdi_1, 120 ns_mux2_tg_1, 80 ns_tinv_1, 64 ns_tap_1 (half under each net) |
+| kit cells | 167 (29 sg13g2_dfrbpq_1), 2854.05 um2, and fill |
+| clock period | 2.0 ns |
+| worst setup slack | 0.944 ns (the copies' chains are not timed) |
+| worst hold slack | 0.287 ns |
+| `make demo` under `taskset -c 0,1` | DEMO_TIME |
+
+These figures come from reports/demo_timing.md as written by `make demo` for this commit. The block is not signed off as a block; its timing is for information.
 
 ## Benches
 

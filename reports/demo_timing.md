@@ -1,38 +1,51 @@
 # ns_demo timing at typ_1p20V_25C
 
-Written by demo/flow/timing.tcl in `make demo` at commit 0fa7f34, from build/demo/6_final.odb with the flow's own constraints and parasitics (6_final.sdc, 6_final.spef), the platform's typical Liberty and build/lib/ns_typ_1p20V_25C.lib. The figures are for information and are not a sign-off of the block.
+Written by demo/flow/timing.tcl in `make demo` at commit c564ddf with uncommitted changes, from build/demo/6_final.odb with the flow's own constraints and parasitics (6_final.sdc, 6_final.spef), the platform's typical Liberty and build/lib/ns_typ_1p20V_25C.lib. The figures are for information and are not a sign-off of the block.
 
 | figure | value |
 |---|---|
-| die | 150.00 um by 150.00 um |
-| core | 17.76 um to 132.48 um, 18.90 um to 132.30 um |
+| die | 240.00 um by 240.00 um |
+| core | 17.76 um to 222.24 um, 18.90 um to 219.24 um |
 | clock period | 2.000 ns |
-| worst setup slack | 1.001 ns |
-| worst hold slack | 0.293 ns |
+| worst setup slack | 0.944 ns |
+| worst hold slack | 0.287 ns |
 | total negative setup slack | 0.000 ns |
 
 | cell | instances | area (um2) |
 |---|---|---|
-| ns_mux2_tg_1 | 4 | 72.58 |
-| ns_mux2i_gdi_1 | 4 | 36.29 |
-| ns_tap_1 | 4 | 21.77 |
-| ns_tinv_1 | 8 | 72.58 |
-| all project cells | 20 | 203.21 |
-| sg13g2_buf_1 | 19 | 137.89 |
-| sg13g2_buf_4 | 5 | 72.58 |
-| sg13g2_dfrbpq_1 | 23 | 1126.74 |
-| sg13g2_inv_1 | 3 | 16.33 |
+| ns_mux2_tg_1 | 124 | 2249.86 |
+| ns_mux2i_gdi_1 | 84 | 762.05 |
+| ns_tap_1 | 68 | 370.14 |
+| ns_tinv_1 | 88 | 798.34 |
+| all project cells | 364 | 4180.38 |
+| sg13g2_buf_1 | 91 | 660.44 |
+| sg13g2_buf_2 | 1 | 9.07 |
+| sg13g2_buf_8 | 9 | 212.28 |
+| sg13g2_dfrbpq_1 | 29 | 1420.68 |
+| sg13g2_inv_1 | 5 | 27.22 |
 | sg13g2_inv_4 | 1 | 10.89 |
-| sg13g2_mux2_1 | 18 | 326.59 |
+| sg13g2_mux2_1 | 23 | 417.31 |
 | sg13g2_nand2_1 | 1 | 7.26 |
 | sg13g2_nand3_1 | 2 | 18.14 |
 | sg13g2_nor3_2 | 2 | 32.66 |
 | sg13g2_o21ai_1 | 1 | 9.07 |
-| all kit cells | 75 | 1758.15 |
-| sg13g2_fill_1 (filler) | 57 | 103.42 |
-| sg13g2_fill_2 (filler) | 3016 | 10944.46 |
+| sg13g2_xnor2_1 | 2 | 29.03 |
+| all kit cells | 167 | 2854.05 |
+| sg13g2_fill_1 (filler) | 167 | 303.00 |
+| sg13g2_fill_2 (filler) | 9267 | 33628.09 |
 
 Limit violations (report_check_types -max_capacitance -max_slew -max_fanout -violators): none
+
+## Copies under the TopMetal1 stripes
+
+Each row cell of signoff/nest_slice.toml is fixed by demo/flow/stress_place.tcl at every site step from one cell width left of a stripe to its right edge, in the four orientations, under stripes of both nets. The offset is the cell's left edge less the stripe's.
+
+| cell | copies | under VDD | under VSS | orientations | offsets (um) |
+|---|---|---|---|---|---|
+| ns_mux2_tg_1 | 120 | 60 | 60 | MX, MY, R0, R180 | -4.70 to 2.14 |
+| ns_mux2i_gdi_1 | 80 | 40 | 40 | MX, MY, R0, R180 | -2.30 to 2.14 |
+| ns_tap_1 | 64 | 32 | 32 | MX, MY, R0, R180 | -1.22 to 2.14 |
+| ns_tinv_1 | 80 | 40 | 40 | MX, MY, R0, R180 | -2.18 to 2.14 |
 
 ## Worst path through an ns_mux2i_gdi_1
 
@@ -46,34 +59,34 @@ Path Type: max
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
                      0.000    0.000   clock source latency
-   0.011    0.000    0.000    0.000 ^ clk (in)
-            0.001    0.000    0.000 ^ clkbuf_0_clk/A (sg13g2_buf_4)
-   0.027    0.042    0.082    0.082 ^ clkbuf_0_clk/X (sg13g2_buf_4)
-            0.042    0.001    0.083 ^ clkbuf_2_1__f_clk/A (sg13g2_buf_4)
-   0.024    0.040    0.102    0.185 ^ clkbuf_2_1__f_clk/X (sg13g2_buf_4)
-            0.041    0.001    0.186 ^ sel_gdi$_DFFE_PN0P_/CLK (sg13g2_dfrbpq_1)
-   0.025    0.084    0.223    0.409 v sel_gdi$_DFFE_PN0P_/Q (sg13g2_dfrbpq_1)
-            0.084    0.002    0.411 v slice[0].u_mux_gdi/S (ns_mux2i_gdi_1)
-   0.005    0.484    0.472    0.882 ^ slice[0].u_mux_gdi/Y (ns_mux2i_gdi_1)
-            0.484    0.000    0.883 ^ slice[0].u_drive_gdi/u_tinv/A (ns_tinv_1)
-   0.009    0.123    0.158    1.040 v slice[0].u_drive_gdi/u_tinv/Z (ns_tinv_1)
-            0.123    0.000    1.041 v q[0]$_DFF_PN0_/D (sg13g2_dfrbpq_1)
-                              1.041   data arrival time
+   0.018    0.000    0.000    0.000 ^ clk (in)
+            0.002    0.001    0.001 ^ clkbuf_0_clk/A (sg13g2_buf_8)
+   0.089    0.057    0.076    0.077 ^ clkbuf_0_clk/X (sg13g2_buf_8)
+            0.060    0.010    0.087 ^ clkbuf_3_6__f_clk/A (sg13g2_buf_8)
+   0.017    0.024    0.082    0.169 ^ clkbuf_3_6__f_clk/X (sg13g2_buf_8)
+            0.024    0.001    0.170 ^ sel_gdi$_DFFE_PN0P_/CLK (sg13g2_dfrbpq_1)
+   0.018    0.065    0.199    0.369 v sel_gdi$_DFFE_PN0P_/Q (sg13g2_dfrbpq_1)
+            0.065    0.001    0.369 v slice[0].u_mux_gdi/S (ns_mux2i_gdi_1)
+   0.006    0.530    0.501    0.870 ^ slice[0].u_mux_gdi/Y (ns_mux2i_gdi_1)
+            0.530    0.001    0.871 ^ slice[0].u_drive_gdi/u_tinv/A (ns_tinv_1)
+   0.012    0.151    0.193    1.064 v slice[0].u_drive_gdi/u_tinv/Z (ns_tinv_1)
+            0.151    0.001    1.065 v q[0]$_DFF_PN0_/D (sg13g2_dfrbpq_1)
+                              1.065   data arrival time
 
                      2.000    2.000   clock clk (rise edge)
                      0.000    2.000   clock source latency
-   0.011    0.000    0.000    2.000 ^ clk (in)
-            0.001    0.000    2.000 ^ clkbuf_0_clk/A (sg13g2_buf_4)
-   0.027    0.042    0.082    2.082 ^ clkbuf_0_clk/X (sg13g2_buf_4)
-            0.042    0.001    2.083 ^ clkbuf_2_1__f_clk/A (sg13g2_buf_4)
-   0.024    0.040    0.102    2.185 ^ clkbuf_2_1__f_clk/X (sg13g2_buf_4)
-            0.041    0.001    2.186 ^ q[0]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-                     0.000    2.186   clock reconvergence pessimism
-                    -0.144    2.042   library setup time
-                              2.042   data required time
+   0.018    0.000    0.000    2.000 ^ clk (in)
+            0.002    0.001    2.001 ^ clkbuf_0_clk/A (sg13g2_buf_8)
+   0.089    0.057    0.076    2.077 ^ clkbuf_0_clk/X (sg13g2_buf_8)
+            0.059    0.009    2.086 ^ clkbuf_3_4__f_clk/A (sg13g2_buf_8)
+   0.016    0.023    0.081    2.167 ^ clkbuf_3_4__f_clk/X (sg13g2_buf_8)
+            0.023    0.001    2.168 ^ q[0]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+                     0.000    2.168   clock reconvergence pessimism
+                    -0.159    2.008   library setup time
+                              2.008   data required time
 ---------------------------------------------------------------------------
-                              2.042   data required time
-                             -1.041   data arrival time
+                              2.008   data required time
+                             -1.065   data arrival time
 ---------------------------------------------------------------------------
-                              1.001   slack (MET)
+                              0.944   slack (MET)
 ```
