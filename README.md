@@ -93,7 +93,7 @@ ns_demo is a four-bit datapath in which kit flip-flops drive the select of every
 | clock period | 2.0 ns |
 | worst setup slack | 0.944 ns (the copies' chains are not timed) |
 | worst hold slack | 0.287 ns |
-| `make demo` under `taskset -c 0,1` | DEMO_TIME |
+| `make demo` under `taskset -c 0,1` | 5 min 50 s (350 s, at commit 1a5a3d6), against the 6 min budget |
 
 These figures come from reports/demo_timing.md as written by `make demo` for this commit. The block is not signed off as a block; its timing is for information.
 
