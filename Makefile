@@ -50,14 +50,21 @@ extract: $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice | tools-signoff
 	signoff extract $(CONFIG) $*
 
-# liberty: the slow corner first, since it sets max_capacitance at both
+# liberty: the runs of every cell and corner are independent, so make -j can overlap them; the
+# slow corner's fragment comes first, since it sets max_capacitance at both
 lib: $(LIBS)
 
-build/lib/%.slow_1p08V_125C.lib: build/extracted/%.spice build/lef/%.lef $(CHARACTERISER) | tools-ngspice tools-tclsh
-	tclsh char/char.tcl $* slow_1p08V_125C
+build/char/%/slow_1p08V_125C/results.tcl: build/extracted/%.spice build/lef/%.lef $(CHARACTERISER) | tools-ngspice tools-tclsh
+	tclsh char/char.tcl run $* slow_1p08V_125C
 
-build/lib/%.typ_1p20V_25C.lib: build/extracted/%.spice build/lib/%.slow_1p08V_125C.lib $(CHARACTERISER) | tools-ngspice tools-tclsh
-	tclsh char/char.tcl $* typ_1p20V_25C
+build/char/%/typ_1p20V_25C/results.tcl: build/extracted/%.spice build/lef/%.lef $(CHARACTERISER) | tools-ngspice tools-tclsh
+	tclsh char/char.tcl run $* typ_1p20V_25C
+
+build/lib/%.slow_1p08V_125C.lib: build/char/%/slow_1p08V_125C/results.tcl | tools-tclsh
+	tclsh char/char.tcl fragment $* slow_1p08V_125C
+
+build/lib/%.typ_1p20V_25C.lib: build/char/%/typ_1p20V_25C/results.tcl build/lib/%.slow_1p08V_125C.lib | tools-tclsh
+	tclsh char/char.tcl fragment $* typ_1p20V_25C
 
 $(LIBS): build/lib/ns_%.lib: $(foreach cell,$(CHAR_CELLS),build/lib/$(cell).%.lib) | tools-tclsh
 	tclsh char/char.tcl merge $* $(CHAR_CELLS)

@@ -74,7 +74,7 @@ proc report_text {date commit times char_rows failed tests_line signoff_line} {
     set lines {}
     lappend lines "<!-- written by benches/bench.tcl (make bench) -->" ""
     lappend lines "# Bench of CI's steps" ""
-    lappend lines "Run on $date at commit $commit, from a clean build under `taskset -c $cores` with NS_JOBS=2."
+    lappend lines "Run on $date at commit $commit, from a clean build under `taskset -c $cores` with NS_JOBS=2, and the characterisation as `make -j2 lib verilog` with NS_JOBS=1."
     lappend lines ""
     lappend lines "| step | minutes | budget (minutes) |" "|---|---|---|"
     set labels {
@@ -100,10 +100,11 @@ proc report_text {date commit times char_rows failed tests_line signoff_line} {
     lappend lines "| total | [minutes $total] | $total_budget, within CI's 60 |" ""
 
     lappend lines "## Characterisation by cell" ""
+    lappend lines "Each run's own seconds on one core; two runs go at once, so they add up to about twice the step's time." ""
     lappend lines "| cell | slow_1p08V_125C (s) | typ_1p20V_25C (s) | area (um2) | max_capacitance (pF) |" "|---|---|---|---|---|"
     foreach row $char_rows {
         lassign $row cell slow typical area limit
-        lappend lines [format "| %s | %.1f | %.1f | %s | %s |" $cell $slow $typical $area $limit]
+        lappend lines "| $cell | $slow | $typical | $area | $limit |"
     }
     lappend lines ""
     lappend lines "## Outcome" ""
@@ -160,25 +161,24 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {$status} {lappend failed $name}
     }
 
-    # each cell and corner apart, the slow corner first since it sets max_capacitance
+    # every cell and corner at once, two runs at a time with one ngspice each, so neither core
+    # waits at the end of a run; each run records its own seconds
+    set env(NS_JOBS) 1
+    lassign [step characterise {make -j2 lib verilog}] seconds status
+    set env(NS_JOBS) 2
+    dict set times characterise $seconds
+    if {$status} {lappend failed characterise}
     set char_rows {}
-    set char_total 0.0
     foreach cell $characterised {
         set row [list $cell]
         foreach corner {slow_1p08V_125C typ_1p20V_25C} {
-            lassign [step "characterise $cell $corner" [list make build/lib/$cell.$corner.lib]] seconds status
-            lappend row $seconds
-            set char_total [expr {$char_total + $seconds}]
-            if {$status} {lappend failed "characterise $cell $corner"}
+            set run_seconds [last_line build/char/$cell/$corner/seconds]
+            lappend row [expr {[string is double -strict $run_seconds] ? $run_seconds : "-"}]
         }
         lappend row [lef_area build/lef/$cell.lef] \
             [tsv_value build/char/$cell/slow_1p08V_125C/max_capacitance.tsv max_capacitance_pf]
         lappend char_rows $row
     }
-    lassign [step "merge and verilog" {make lib verilog}] seconds status
-    set char_total [expr {$char_total + $seconds}]
-    if {$status} {lappend failed "merge and verilog"}
-    dict set times characterise $char_total
 
     foreach {name command} {
         demo {make demo}

@@ -110,11 +110,21 @@ proc arcs::instances {description arc state index loads first {current ""}} {
     return $instances
 }
 
-# the instances of one grid deck
-proc arcs::grid_instances {description arc state index} {
+# the instances of one grid deck, those of one group of load indices; a three-state arc's held
+# output goes with the group of the lightest load
+proc arcs::group_instances {description arc state index group} {
     set current ""
-    if {[dict get $arc type] eq "three_state"} {
+    set three_state [expr {[dict get $arc type] eq "three_state"}]
+    if {$three_state} {
         set current [lindex [dict get $arc on_current] $index]
     }
-    instances $description $arc $state $index $::setup::loads 0 $current
+    if {[llength $group] == 0} {
+        error "an empty group of loads"
+    }
+    set loads [lmap load_index $group {lindex $::setup::loads $load_index}]
+    set instances [instances $description $arc $state $index $loads 0 $current]
+    if {$three_state && 0 ni $group} {
+        set instances [lrange $instances 0 end-1]
+    }
+    return $instances
 }

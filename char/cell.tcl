@@ -144,6 +144,29 @@ proc cell::enabling {description pin output} {
     return $found
 }
 
+# side states in which both edges of a pin leave every output still: a combinational output keeps
+# its value, and a three-state output stays off or stays on at one level
+proc cell::still {description pin} {
+    set name [dict get $description name]
+    set found {}
+    foreach state [states [others $description $pin]] {
+        set low [concat $state [list [list $pin 0]]]
+        set high [concat $state [list [list $pin 1]]]
+        set moves 0
+        dict for {output expression} [dict get $description function] {
+            set on_low [enabled $description $output $low]
+            set on_high [enabled $description $output $high]
+            if {$on_low != $on_high || ($on_low && [value $expression $low $name] != [value $expression $high $name])} {
+                set moves 1
+            }
+        }
+        if {!$moves} {
+            lappend found $state
+        }
+    }
+    return $found
+}
+
 proc cell::sense {senses} {
     set senses [lsort -unique $senses]
     if {[llength $senses] == 1} {

@@ -8,6 +8,12 @@ namespace eval char {
     variable rounds 4
     variable work
     variable longest 400.0
+    # seconds of ngspice for one instance and one step, and for loading the models of a deck,
+    # read off the runs of the central cells
+    variable step_cost 1.5e-4
+    variable deck_cost 0.5
+    variable tie 0.001
+    variable tie_ns 0.0001
     variable build [expr {[info exists ::env(CHAR_BUILD)] ? [file normalize $::env(CHAR_BUILD)] : [file join $char_root build]}]
 }
 
@@ -28,7 +34,7 @@ proc char::transients {description corner netlist specs} {
         set timings [dict create]
         foreach key [dict keys $specs] {
             set spec [dict get $specs $key]
-            set timing [decks::timing [dict get $spec slew] [dict get $spec interval] [dict get $spec step]]
+            set timing [decks::timing [dict get $spec slew] [dict get $spec interval] [dict get $spec step] $::setup::lead]
             dict set timings $key $timing
             set lines {}
             set names {}
@@ -67,17 +73,24 @@ proc char::transients {description corner netlist specs} {
                 stop $context "$label$point: $values ([dict get $spec folder]/run.log)"
             }
             set unsettled {}
+            set loud {}
             set fastest {}
             foreach instance [dict get $spec instances] {
                 if {[dict get $spec kind] eq "capacitance"} {
                     if {[dict exists $values s1_[dict get $instance id]]} {
                         lappend fastest [expr {[dict get $values s1_[dict get $instance id]] * 1e9}]
                     }
+                    if {![lindex [measure::pin_charge $corner instance $timing $values] 1]} {
+                        lappend loud [dict get $instance id]
+                    }
                     continue
                 }
                 set edge [measure::edge $description $corner $instance $timing $values]
                 if {![dict get $edge settled]} {
                     lappend unsettled [dict get $instance id]
+                }
+                if {[dict exists $edge quiet] && ![dict get $edge quiet]} {
+                    lappend loud [dict get $instance id]
                 }
                 if {[dict exists $edge slew] && ![dict exists $edge disable]} {
                     lappend fastest [dict get $edge slew]
@@ -90,6 +103,19 @@ proc char::transients {description corner netlist specs} {
                 }
                 note $round $spec $timing "longer: instances $unsettled not settled"
                 dict set spec interval [expr {[dict get $spec interval] * 2}]
+                dict set next $key $spec
+                continue
+            }
+            # a transient that stopped before the window's end while a current still flowed runs
+            # again over the whole window
+            if {[llength $loud] > 0 && [dict get $spec interval] < $::setup::window + 1.0
+                    && [dict exists $spec carried]} {
+                if {$round >= $rounds} {
+                    stop $context "$label[point $spec "_[lindex $loud 0]"]: supply current still flowing\
+                        at [decks::number [dict get $timing interval]] ns"
+                }
+                note $round $spec $timing "whole window: instances $loud still drawing current"
+                dict set spec interval [expr {$::setup::window + 1.0}]
                 dict set next $key $spec
                 continue
             }
@@ -139,7 +165,9 @@ proc char::point {spec text} {
     return " slew [dict get $spec slew]"
 }
 
-# the slowest side states of an arc at the compare points: one, or each that is slowest somewhere
+# the slowest side states of an arc at the compare points: one, or each that is slowest somewhere;
+# a state slower than the first by no more than a thousandth (or 0.1 ps) is a tie, since a state
+# pin that the arc isolates gives the same figures to the fifth digit and would double the runs
 proc char::slowest {delays} {
     set chosen {}
     dict for {point by_state} $delays {
@@ -148,7 +176,7 @@ proc char::slowest {delays} {
             if {![string is double -strict $delay]} {
                 error "slowest: delay '$delay' of $state at $point is not a number"
             }
-            if {$worst eq "" || $delay > [dict get $by_state $worst]} {
+            if {$worst eq "" || $delay > [dict get $by_state $worst] + max($char::tie * [dict get $by_state $worst], $char::tie_ns)} {
                 set worst $state
             }
         }
@@ -204,15 +232,22 @@ proc char::characterise {cell corner_name} {
     set compare_slew [lindex $slews [lindex $::setup::compare_points 0 0]]
     set compare_loads [lmap point $::setup::compare_points {lindex $loads [lindex $point 1]}]
 
-    # side states compared at two grid points
+    # side states compared at two grid points, one deck a load, so that each deck's step comes
+    # from its own edges; a light load's edges are seldom faster than 15 ps and a heavy load's than 100 ps, and a deck whose
+    # edges beat its step runs again. An arc whose supply current at the lightest load still
+    # creeps at the window's end runs its grid over the whole window: the select arc of
+    # ns_mux2_tg_1 drew 11 nA more than its end state's leakage at 10 ns after less at 6 ns
     set arcs [arcs::plan $description]
     set specs [dict create]
     set arc_number 0
     foreach arc $arcs {
-        dict set specs compare$arc_number [dict create kind transient slew $compare_slew \
-            interval [expr {$window + 1.0}] step [expr {min($compare_slew, 0.02) / 5.0}] \
-            instances [compare_instances $description $arc $compare_loads] label "[arcs::name $arc] compare" \
-            folder [file join $work [arcs::name $arc] compare]]
+        foreach load $compare_loads side {light heavy} guess {0.015 0.1} {
+            dict set specs [list $arc_number $side] [dict create kind transient slew $compare_slew \
+                interval [expr {$window + 1.0}] step [expr {min($compare_slew, $guess) / 5.0}] \
+                instances [compare_instances $description $arc [list $load]] \
+                label "[arcs::name $arc] compare $side" \
+                folder [file join $work [arcs::name $arc] compare.$side]]
+        }
         incr arc_number
     }
     set compared [transients $description $corner $netlist $specs]
@@ -221,67 +256,130 @@ proc char::characterise {cell corner_name} {
     set plans {}
     set fastest_output {}
     foreach arc $arcs {
-        lassign [dict get $compared compare$arc_number] timing values
         set delays [dict create]
-        set fastest_state [dict create]
-        set settle_time 0.0
+        set slews_seen [dict create]
+        set fastest [dict create light {} heavy {}]
+        set settle [dict create light 0.0 heavy 0.0]
         set currents {}
-        foreach instance [compare_instances $description $arc $compare_loads] {
-            set edge [measure::edge $description $corner $instance $timing $values]
-            if {[dict exists $instance hold]} {
-                lappend currents [dict get $values o1_[dict get $instance id]]
-                continue
+        set creeps 0
+        foreach load $compare_loads side {light heavy} {
+            lassign [dict get $compared [list $arc_number $side]] timing values
+            foreach instance [compare_instances $description $arc [list $load]] {
+                set edge [measure::edge $description $corner $instance $timing $values]
+                if {[dict exists $instance hold]} {
+                    if {$side eq "light"} {
+                        lappend currents [dict get $values o1_[dict get $instance id]]
+                    }
+                    continue
+                }
+                set state [arcs::state_name [dict get $instance state]]
+                set point "$load [dict get $edge direction]"
+                dict set delays $point $state [dict get $edge delay]
+                dict set slews_seen $point $state [dict get $edge slew]
+                if {$side eq "light"} {
+                    lappend fastest_output [dict get $edge slew]
+                }
+                set previous [expr {[dict exists $fastest $side $state] ? [dict get $fastest $side $state] : Inf}]
+                dict set fastest $side $state [expr {min($previous, [dict get $edge slew])}]
+                dict set settle $side [expr {max([dict get $settle $side], [dict get $edge settle])}]
+                if {$side eq "light" && [dict get $edge creeps]} {
+                    set creeps 1
+                }
             }
-            set state [arcs::state_name [dict get $instance state]]
-            dict set delays "[dict get $instance load] [dict get $edge direction]" $state [dict get $edge delay]
-            if {[dict get $instance load] == [lindex $compare_loads 0]} {
-                lappend fastest_output [dict get $edge slew]
-                set previous [expr {[dict exists $fastest_state $state] ? [dict get $fastest_state $state] : Inf}]
-                dict set fastest_state $state [expr {min($previous, [dict get $edge slew])}]
-            }
-            set settle_time [expr {max($settle_time, [dict get $edge settle])}]
         }
+        # an enabling edge has no partner whose start is its end state, so nothing tells when its
+        # currents have reached that state's leakage
+        dict set arc whole [expr {$creeps || [dict get $arc type] eq "three_state"}]
         if {[dict get $arc type] eq "three_state"} {
             dict set arc on_current $currents
             set chosen [lmap state [dict get $arc states] {arcs::state_name $state}]
-        } elseif {[catch {slowest $delays} chosen]} {
-            stop $context "[arcs::name $arc]: $chosen"
+        } elseif {[catch {slowest $delays} chosen] || [catch {slowest $slews_seen} by_slew]} {
+            stop $context "[arcs::name $arc]: [expr {[info exists by_slew] ? $by_slew : $chosen}]"
+        } else {
+            # the table's slews come from the slowest edges, which another state can give
+            foreach state $by_slew {
+                if {$state ni $chosen} {
+                    lappend chosen $state
+                }
+            }
         }
+        unset -nocomplain by_slew
         dict set arc chosen $chosen
-        dict set arc settle $settle_time
-        dict set arc fastest $fastest_state
+        dict set arc settle $settle
+        dict set arc fastest $fastest
+        dict set arc creeps $creeps
         lappend plans $arc
         incr arc_number
     }
     set fastest_output [tcl::mathfunc::min {*}$fastest_output]
 
-    # full grids of the slowest states; output edges at slews below the compare point can be faster
-    # than those seen there, and a deck whose edges beat its step runs again
+    # full grids of the chosen states; each slew's loads are split into the decks that cost least,
+    # each deck's step from its own fastest edge, estimated on a straight line in load between the
+    # compare points; output edges at slews below the compare point can be faster than those seen there
     set specs [dict create]
+    set light_load [lindex $compare_loads 0]
+    set heavy_load [lindex $compare_loads end]
+    set planned {}
     foreach arc $plans {
+        set groups [dict create]
         foreach {index state} [arcs::chosen $arc] {
             set name [arcs::state_name $state]
             foreach slew $slews slew_index {0 1 2 3 4 5 6} {
-                set interval [expr {max($window + 1.0, 1.25 * ([dict get $arc settle] - $compare_slew / 0.6 + $slew / 0.6) + 0.5)}]
-                set margin [expr {$slew < $compare_slew ? 0.7 : 1.0}]
-                set step [expr {min($slew, $margin * [dict get $arc fastest $name]) / 5.0}]
-                dict set specs [list [arcs::name $arc] $name $slew_index] [dict create kind transient \
-                    slew $slew interval $interval step $step \
-                    instances [arcs::grid_instances $description $arc $state $index] \
-                    label "[arcs::name $arc] [cell::label $state]" \
-                    folder [file join $work [arcs::name $arc] $name.slew$slew_index]]
+                set margin [expr {$slew < $compare_slew ? 0.5 : 0.6}]
+                set estimates {}
+                foreach load $loads load_index {0 1 2 3 4 5 6} {
+                    set fast [between [dict get $arc fastest light $name] [dict get $arc fastest heavy $name] \
+                        $light_load $heavy_load $load]
+                    set settle_time [between [dict get $arc settle light] [dict get $arc settle heavy] \
+                        $light_load $heavy_load $load]
+                    # an arc that reaches its end state's leakage stops soon after its edges, and one
+                    # whose current at the lightest load still creeps at the window's end runs the
+                    # whole window
+                    set edges [expr {$settle_time - $compare_slew / 0.6 + $slew / 0.6}]
+                    if {[dict get $arc whole]} {
+                        set interval [expr {max($window + 1.0, 1.25 * $edges + 0.5)}]
+                    } else {
+                        set interval [expr {3.0 * $edges + 2.0}]
+                    }
+                    # at the lightest load an output edge can beat the input ramp itself
+                    set ramp_share [expr {$load_index == 0 ? 0.7 : 1.0}]
+                    lappend estimates [list $load_index [expr {min($ramp_share * $slew, $margin * $fast) / 5.0}] $interval]
+                }
+                set chosen_groups [cheapest_groups $estimates]
+                dict set groups $name $slew_index $chosen_groups
+                foreach group $chosen_groups {
+                    set group_loads [lmap load_index $group {lindex $loads $load_index}]
+                    set step [tcl::mathfunc::min {*}[lmap load_index $group {lindex $estimates $load_index 1}]]
+                    set interval [tcl::mathfunc::max {*}[lmap load_index $group {lindex $estimates $load_index 2}]]
+                    dict set specs [list [arcs::name $arc] $name $slew_index $group] [dict create kind transient \
+                        slew $slew interval $interval step $step carried 1 \
+                        instances [arcs::group_instances $description $arc $state $index $group] \
+                        label "[arcs::name $arc] [cell::label $state] loads [join $group_loads {, }]" \
+                        folder [file join $work [arcs::name $arc] $name.slew$slew_index.loads[join $group {}]]]
+                }
             }
         }
+        dict set arc groups $groups
+        lappend planned $arc
     }
+    set plans $planned
 
-    # pin capacitance in every state of the other inputs, three-state outputs with the driver off
+    # pin capacitance in every state of the other inputs, three-state outputs with the driver off;
+    # a deck stops at 4 ns and runs again over the whole window where a pin current still flows,
+    # and runs the whole window at once in a cell with an arc that creeps
     set slew $::setup::capacitance_slew
+    set creeping [expr {[llength [lsearch -all -index 1 [lmap arc $plans {list x [dict get $arc creeps]}] 1]] > 0}]
+    set capacitance_interval [expr {$creeping ? $window + 1.0 : 4.0}]
     foreach pin [concat [dict get $description inputs] [dict keys [dict get $description three_state]]] {
-        dict set specs [list capacitance $pin] [dict create kind capacitance slew $slew interval [expr {$window + 1.0}] \
-            step [expr {min($slew, $fastest_output) / 5.0}] instances [capacitance_instances $description $pin] \
+        dict set specs [list capacitance $pin] [dict create kind capacitance slew $slew \
+            interval $capacitance_interval carried 1 \
+            step [expr {min($slew, 0.8 * $fastest_output) / 5.0}] instances [capacitance_instances $description $pin] \
             label "$pin capacitance" folder [file join $work capacitance.$pin]]
     }
     set grids [transients $description $corner $netlist $specs]
+
+    # energy of input edges that leave every output still
+    set input_energy [input_energy $description $corner $netlist $work]
 
     # leakage from an operating point in every input state; a three-state output that is off is
     # held at each rail in turn, since left floating it settles where its stacks leak alike
@@ -333,7 +431,61 @@ proc char::characterise {cell corner_name} {
         lappend leakage [list $state [expr {[dict get $values leakage_[dict get $instance id]] * 1e12}]]
     }
 
-    return [list $description $corner $plans $grids $leakage $work]
+    return [list $description $corner $plans $grids $leakage $input_energy $work]
+}
+
+# the split of a slew's loads, in index order, into decks that cost least: a deck's time is about
+# its instances times its steps, and each deck costs a fixed time for loading the models
+proc char::cheapest_groups {estimates} {
+    variable step_cost
+    variable deck_cost
+    set count [llength $estimates]
+    if {$count == 0} {
+        error "cheapest_groups: no loads"
+    }
+    foreach estimate $estimates {
+        if {[llength $estimate] != 3} {
+            error "cheapest_groups: '$estimate' is not a load, a step and an interval"
+        }
+        foreach value [lrange $estimate 1 2] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "cheapest_groups: '$value' of load [lindex $estimate 0] is not a positive number"
+            }
+        }
+    }
+    set best ""
+    set best_cost Inf
+    for {set cuts 0} {$cuts < (1 << ($count - 1))} {incr cuts} {
+        set groups {}
+        set group {}
+        set cost 0.0
+        for {set position 0} {$position < $count} {incr position} {
+            lappend group $position
+            if {$position == $count - 1 || ($cuts >> $position) & 1} {
+                set step [tcl::mathfunc::min {*}[lmap member $group {lindex $estimates $member 1}]]
+                set interval [tcl::mathfunc::max {*}[lmap member $group {lindex $estimates $member 2}]]
+                set cost [expr {$cost + $deck_cost + $step_cost * 2 * [llength $group] * $interval / $step}]
+                lappend groups [lmap member $group {lindex $estimates $member 0}]
+                set group {}
+            }
+        }
+        if {$cost < $best_cost - 1e-12} {
+            set best $groups
+            set best_cost $cost
+        }
+    }
+    return $best
+}
+
+# a figure on the straight line between two loads, held to the nearer end outside them
+proc char::between {at_light at_heavy light heavy load} {
+    foreach value [list $at_light $at_heavy] {
+        if {![string is double -strict $value]} {
+            error "between: '$value' is not a number"
+        }
+    }
+    set share [expr {max(0.0, min(1.0, double($load - $light) / ($heavy - $light)))}]
+    expr {$at_light + $share * ($at_heavy - $at_light)}
 }
 
 proc char::compare_instances {description arc loads} {
@@ -384,6 +536,175 @@ proc char::capacitance_instances {description pin} {
     return $instances
 }
 
+# every pin in every side state in which its edges leave each output still, in input order
+proc char::input_energy_plan {description} {
+    set plan {}
+    foreach pin [dict get $description inputs] {
+        foreach state [cell::still $description $pin] {
+            lappend plan [list $pin $state]
+        }
+    }
+    return $plan
+}
+
+# a rising and a falling edge of each planned pin, partners in leakage, with every output on the
+# lightest load
+proc char::input_energy_instances {description plan slew_index} {
+    set instances {}
+    set id 0
+    foreach item $plan {
+        lassign $item pin state
+        set levels {}
+        dict for {output expression} [dict get $description function] {
+            set before [concat $state [list [list $pin 0]]]
+            if {[cell::enabled $description $output $before]} {
+                lappend levels $output [cell::value $expression $before]
+            }
+        }
+        foreach start {0 1} {
+            lappend instances [dict create id $id pin $pin start $start state $state \
+                output_load [lindex $::setup::loads 0] partner [expr {$start ? $id - 1 : $id + 1}] \
+                slew_index $slew_index levels $levels]
+            incr id
+        }
+    }
+    return $instances
+}
+
+# the step stays within 50 ps even on slow ramps, because a mux's select inverter still switches
+# inside the cell: a fifth of a 2.5074 ns ramp missed about a tenth of ns_mux2_tg_1's S energy,
+# and 50 ps moved it by 0.02 fJ of 11 fJ against 19 ps
+proc char::input_energy_timing {slew} {
+    decks::timing $slew [expr {$::setup::window + 1.0}] [expr {min($slew / 5.0, $::setup::still_step)}] $::setup::lead
+}
+
+# one deck a slew holds every planned edge, since a deck of several slews runs the slower ones on
+# the fastest one's step
+proc char::input_energy {description corner netlist work} {
+    set context "[dict get $description name] [dict get $corner name]"
+    set plan [input_energy_plan $description]
+    if {[llength $plan] == 0} {
+        return {}
+    }
+    set specs [dict create]
+    set jobs [dict create]
+    foreach slew $::setup::slews slew_index {0 1 2 3 4 5 6} {
+        set timing [input_energy_timing $slew]
+        set instances [input_energy_instances $description $plan $slew_index]
+        set lines {}
+        set names {}
+        foreach instance $instances {
+            lassign [measure::still $corner $instance $timing] more more_names
+            lappend lines {*}$more
+            lappend names {*}$more_names
+        }
+        set label "input energy slew $slew"
+        set folder [file join $work input_energy slew$slew_index]
+        pool::prepare $folder $corner [decks::transient $description $corner $netlist \
+            "[dict get $description name] $label" $instances $timing $lines]
+        dict set jobs $slew_index [list $folder $names]
+        dict set specs $slew_index [dict create label $label slew $slew timing $timing instances $instances folder $folder]
+    }
+
+    set results [pool::run $jobs]
+    set runs {}
+    dict for {slew_index spec} $specs {
+        lassign [dict get $results $slew_index] status values
+        if {$status ne "ok"} {
+            stop $context "[input_energy_point $spec $values]: $values ([dict get $spec folder]/run.log)"
+        }
+        if {[catch {elapsed [file join [dict get $spec folder] run.log]} seconds]} {
+            stop $context "[dict get $spec label]: $seconds"
+        }
+        note 1 $spec [dict get $spec timing] "done in $seconds s"
+        lappend runs [dict create slew [dict get $spec slew] timing [dict get $spec timing] \
+            instances [dict get $spec instances] values $values seconds $seconds]
+    }
+    if {[catch {input_energy_tables $description $corner $runs} message]} {
+        stop $context "input energy: $message"
+    }
+    return $runs
+}
+
+# the pin, state and slew that a failed result belongs to, or the deck's slew
+proc char::input_energy_point {spec text} {
+    if {[regexp {[a-z]\d+_(\d+)\M} $text -> id]} {
+        foreach instance [dict get $spec instances] {
+            if {[dict get $instance id] == $id} {
+                set state [cell::label [dict get $instance state]]
+                return "[dict get $instance pin] energy ($state) slew [dict get $spec slew]"
+            }
+        }
+    }
+    return "input energy slew [dict get $spec slew]"
+}
+
+# ngspice's own count of a run's seconds
+proc char::elapsed {log} {
+    if {![file isfile $log]} {
+        error "no log $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^Total elapsed time \(seconds\) = *(\S+)} $text -> seconds] || ![pool::number $seconds]} {
+        error "$log gives no elapsed time"
+    }
+    return $seconds
+}
+
+# energies by pin and state, each a rise and a fall row over the slews, from the saved runs; a
+# planned edge without its run or an output that moved fails
+proc char::input_energy_tables {description corner runs} {
+    set found [dict create]
+    foreach run $runs {
+        foreach instance [dict get $run instances] {
+            set direction [expr {[dict get $instance start] ? "fall" : "rise"}]
+            set point "[dict get $instance pin] $direction ([cell::label [dict get $instance state]]) at slew\
+                [lindex $::setup::slews [dict get $instance slew_index]]"
+            if {[catch {measure::still_energy $corner $instance [dict get $run values]} energy]} {
+                error "$point: $energy"
+            }
+            if {[llength [dict get $energy moved]] > 0} {
+                error "$point moved [join [dict get $energy moved] ,]"
+            }
+            set key [list [dict get $instance pin] [dict get $instance state] $direction [dict get $instance slew_index]]
+            dict set found $key $energy
+        }
+    }
+    set tables [dict create]
+    foreach item [input_energy_plan $description] {
+        lassign $item pin state
+        foreach direction {rise fall} {
+            set row {}
+            foreach slew $::setup::slews slew_index {0 1 2 3 4 5 6} {
+                set key [list $pin $state $direction $slew_index]
+                if {![dict exists $found $key]} {
+                    error "no $direction energy of $pin ([cell::label $state]) at slew $slew"
+                }
+                lappend row [dict get $found $key]
+            }
+            dict set tables [list $pin $state] $direction $row
+        }
+    }
+    return $tables
+}
+
+proc char::input_energy_records {tables} {
+    set records [list [join {pin state direction slew supply_fj leakage_fj internal_fj} \t]]
+    dict for {key directions} $tables {
+        lassign $key pin state
+        dict for {direction row} $directions {
+            foreach slew $::setup::slews energy $row {
+                lappend records [join [list $pin [cell::label $state] $direction $slew \
+                    [format %.5g [dict get $energy supply]] [format %.5g [dict get $energy leakage]] \
+                    [format %.5g [dict get $energy internal]]] \t]
+            }
+        }
+    }
+    return [join $records \n]\n
+}
+
 proc char::write {file text} {
     file mkdir [file dirname $file]
     set channel [open $file.tmp w]
@@ -411,11 +732,19 @@ proc char::read_tsv {file} {
     return $rows
 }
 
-# one cell at one corner: build/lib/CELL.CORNER.lib and its records under build/char
-proc char::cell {cell corner_name} {
+# the runs of one cell at one corner, saved in build/char/CELL/CORNER/results.tcl with the
+# seconds they took
+proc char::run {cell corner_name} {
+    set started [clock milliseconds]
     set results [characterise $cell $corner_name]
     set work [lindex $results end]
+    write [file join $work seconds] [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]\n
     write [file join $work results.tcl] [list $results]\n
+}
+
+# one cell at one corner: build/lib/CELL.CORNER.lib and its records under build/char
+proc char::cell {cell corner_name} {
+    run $cell $corner_name
     fragment $cell $corner_name
 }
 
@@ -430,7 +759,10 @@ proc char::fragment {cell corner_name} {
     set channel [open $file r]
     set results [lindex [read $channel] 0]
     close $channel
-    lassign $results description corner arcs grids leakage
+    if {[llength $results] != 7} {
+        stop $context "saved runs $file hold no input energy; characterise the cell again"
+    }
+    lassign $results description corner arcs grids leakage input_energy
     set work [file dirname $file]
 
     # tables of each arc and the records beside them
@@ -491,7 +823,7 @@ proc char::fragment {cell corner_name} {
         foreach instance [capacitance_instances $description $pin] {
             set label [cell::label [dict get $instance state]]
             dict set [expr {[dict get $instance start] ? "falls" : "rises"}] $label \
-                [measure::capacitance $corner $instance $values]
+                [measure::capacitance $corner $instance $timing $values]
         }
         set both [dict create]
         dict for {label rise} $rises {
@@ -509,7 +841,13 @@ proc char::fragment {cell corner_name} {
     }
     write [file join $work leakage.tsv] [join $records \n]\n
 
-    set fragment [liberty::fragment $description $corner $arcs $tables $capacitances $leakage $max_capacitance]
+    # input edges that leave every output still
+    if {[catch {input_energy_tables $description $corner $input_energy} still]} {
+        stop $context "input energy: $still"
+    }
+    write [file join $work input_energy.tsv] [input_energy_records $still]
+
+    set fragment [liberty::fragment $description $corner $arcs $tables $capacitances $leakage $max_capacitance $still]
     write [file join $char::build lib $cell.$corner_name.lib] $fragment
 }
 
@@ -540,10 +878,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             char::merge [lindex $argv 1] [lrange $argv 2 end]
         } elseif {[lindex $argv 0] eq "fragment" && [llength $argv] == 3} {
             char::fragment {*}[lrange $argv 1 end]
+        } elseif {[lindex $argv 0] eq "run" && [llength $argv] == 3} {
+            char::run {*}[lrange $argv 1 end]
         } elseif {[llength $argv] == 2} {
             char::cell {*}$argv
         } else {
-            error "usage: tclsh char/char.tcl CELL CORNER | fragment CELL CORNER | merge CORNER CELL..."
+            error "usage: tclsh char/char.tcl CELL CORNER | run CELL CORNER | fragment CELL CORNER | merge CORNER CELL..."
         }
     } message]} {
         puts stderr $message

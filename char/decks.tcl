@@ -15,11 +15,12 @@ proc decks::number {value} {
 }
 
 # edge times for one deck: the ramp's corners sit at least a fifth of a step off the step grid,
-# where PSP runs were seen to abort exactly on it
-proc decks::timing {slew interval step} {
+# where PSP runs were seen to abort exactly on it, and the edge starts two steps or more after the
+# operating point, where the start state's currents are read
+proc decks::timing {slew interval step {lead 1.0}} {
     set ramp [expr {$slew / 0.6}]
     for {set tries 0} {$tries < 40} {incr tries} {
-        set start [expr {(ceil(1.0 / $step) + 0.5) * $step}]
+        set start [expr {(max(ceil($lead / $step), 2) + 0.5) * $step}]
         set fraction [expr {fmod(($start + $ramp) / $step, 1.0)}]
         if {$fraction > 0.2 && $fraction < 0.8} {
             set steps [expr {int(ceil($interval / $step))}]

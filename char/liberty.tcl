@@ -31,35 +31,114 @@ proc liberty::table {group template rows indent} {
     return [join $lines \n]
 }
 
-# the tables of one Liberty arc: for each output edge, at each point, the slowest chosen state
+# the tables of one Liberty arc: for each output edge, at each point, the delay and the energies
+# of the chosen state with the slowest delay, and the slowest slew of the chosen states
 proc liberty::arc_tables {description corner arc grids} {
-    set tables [dict create]
+    set edges [dict create]
+    set disables [dict create]
     foreach {index state} [arcs::chosen $arc] {
         set name [arcs::state_name $state]
         foreach slew_index {0 1 2 3 4 5 6} {
-            lassign [dict get $grids [list [arcs::name $arc] $name $slew_index]] timing values
-            foreach instance [arcs::grid_instances $description $arc $state $index] {
-                set edge [measure::edge $description $corner $instance $timing $values]
-                if {![dict exists $edge delay]} {
-                    error "no delay for [cell::label $state] at slew [lindex $::setup::slews $slew_index]"
+            if {![dict exists $arc groups $name $slew_index]} {
+                error "no load groups for [cell::label $state] at slew [lindex $::setup::slews $slew_index]"
+            }
+            foreach group [dict get $arc groups $name $slew_index] {
+                set key [list [arcs::name $arc] $name $slew_index $group]
+                if {![dict exists $grids $key]} {
+                    error "no runs for [cell::label $state] at slew [lindex $::setup::slews $slew_index], loads $group"
                 }
-                set direction [dict get $edge direction]
-                if {[dict exists $edge disable]} {
-                    # a disable does not depend on the load: one value for every column
-                    foreach load_index {0 1 2 3 4 5 6} {
-                        dict set tables [list disable_$direction $slew_index $load_index] \
-                            [dict merge $edge [dict create state $name]]
+                lassign [dict get $grids $key] timing values
+                foreach instance [arcs::group_instances $description $arc $state $index $group] {
+                    set edge [measure::edge $description $corner $instance $timing $values]
+                    if {![dict exists $edge delay]} {
+                        error "no delay for [cell::label $state] at slew [lindex $::setup::slews $slew_index]"
                     }
-                    continue
-                }
-                set key [list $direction $slew_index [lsearch -real $::setup::loads [dict get $instance load]]]
-                if {![dict exists $tables $key] || [dict get $edge delay] > [dict get $tables $key delay]} {
-                    dict set tables $key [dict merge $edge [dict create state $name]]
+                    set direction [dict get $edge direction]
+                    if {[dict exists $edge disable]} {
+                        # a disable does not depend on the load: one value for every column
+                        foreach load_index {0 1 2 3 4 5 6} {
+                            dict set disables [list disable_$direction $slew_index $load_index] $name $edge
+                        }
+                        continue
+                    }
+                    set key [list $direction $slew_index [lsearch -real $::setup::loads [dict get $instance load]]]
+                    dict set edges $key $name $edge
                 }
             }
         }
     }
+    set tables [dict create]
+    foreach from [list $edges $disables] {
+        dict for {key by_state} $from {
+            if {[catch {combine $by_state} entry]} {
+                lassign $key direction slew_index load_index
+                error "$direction at slew [lindex $::setup::slews $slew_index] load [lindex $::setup::loads $load_index]: $entry"
+            }
+            dict set tables $key $entry
+        }
+    }
     return $tables
+}
+
+# one table entry from the edges of several side states: the slowest delay's edge, with the
+# slowest slew of them all
+proc liberty::combine {by_state} {
+    set worst ""
+    set slew ""
+    dict for {state edge} $by_state {
+        foreach field {delay slew} {
+            if {![dict exists $edge $field]} {
+                error "no $field in state $state"
+            }
+            if {![pool::number [dict get $edge $field]]} {
+                error "$field '[dict get $edge $field]' in state $state is not a number"
+            }
+        }
+        if {$worst eq "" || [dict get $edge delay] > [dict get $by_state $worst delay]} {
+            set worst $state
+        }
+        if {$slew eq "" || [dict get $edge slew] > $slew} {
+            set slew [dict get $edge slew]
+        }
+    }
+    if {$worst eq ""} {
+        error "no side state"
+    }
+    dict merge [dict get $by_state $worst] [dict create state $worst slew $slew]
+}
+
+# a table over input transition only, as the kit gives an input pin's energy
+proc liberty::passive_table {group template values indent} {
+    set pad [string repeat " " $indent]
+    if {[llength $values] != [llength $::setup::slews]} {
+        error "$group has [llength $values] values for [llength $::setup::slews] input transitions"
+    }
+    set text "\"[join [lmap value $values {number $value}] {, }]\""
+    join [list "$pad$group ($template) \{" "$pad  index_1 ([index $::setup::slews]);" "$pad  values ( \\" \
+        "$pad    $text \\" "$pad  );" "$pad\}"] \n
+}
+
+# internal_power groups of an input pin, one for each side state in which its edges leave every
+# output still, in pJ
+proc liberty::input_power {pin still indent} {
+    set pad [string repeat " " $indent]
+    set lines {}
+    dict for {key directions} $still {
+        lassign $key name state
+        if {$name ne $pin} {
+            continue
+        }
+        lappend lines "${pad}internal_power () \{" "$pad  when : \"[cell::when $state]\";"
+        foreach direction {rise fall} {
+            if {![dict exists $directions $direction]} {
+                error "no $direction energy of $pin ([cell::label $state])"
+            }
+            set values [lmap energy [dict get $directions $direction] {expr {[dict get $energy internal] * 0.001}}]
+            lappend lines [passive_table ${direction}_power passive_POWER_7x1ds1 $values [expr {$indent + 2}]]
+        }
+        lappend lines "$pad\}"
+    }
+    return $lines
 }
 
 proc liberty::rows {tables direction field scale} {
@@ -103,7 +182,7 @@ proc liberty::max_capacitance {slews_by_load limit} {
     return [lindex $::setup::loads end]
 }
 
-proc liberty::fragment {description corner arcs tables capacitances leakage max_capacitance} {
+proc liberty::fragment {description corner arcs tables capacitances leakage max_capacitance still} {
     set name [dict get $description name]
     set lines [list "  cell ($name) \{"]
     lappend lines "    area : [number [dict get $description area]];"
@@ -185,7 +264,8 @@ proc liberty::fragment {description corner arcs tables capacitances leakage max_
         lassign [dict get $capacitances $pin] both rise fall
         lappend lines "    pin ($pin) \{" "      direction : \"input\";" "      capacitance : [number $both];" \
             "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];" \
-            "      max_transition : [number $::setup::max_transition];" "    \}"
+            "      max_transition : [number $::setup::max_transition];"
+        lappend lines {*}[input_power $pin $still 6] "    \}"
     }
     lappend lines "  \}"
     return [join $lines \n]\n
@@ -197,7 +277,7 @@ proc liberty::header {library corner} {
     set temperature [number [dict get $corner temp]]
     set window [number $::setup::window]
     return "library ($library) \{
-  comment : \"internal_power: energy from VDD and VSS over $window ns from the input edge, less the mean leakage of the start and end states over that window, and less the load's CV^2 in the share of its charge that VDD delivered. three_state_disable: output held at half vdd, delay until the driver's current has fallen to a tenth, transition from 80% to 20% of that current\";
+  comment : \"internal_power: energy from VDD and VSS over $window ns from the input edge, less the mean leakage of the start and end states over that window, and less the load's CV^2 in the share of its charge that VDD delivered. three_state_disable: output held at half vdd, delay until the driver's current has fallen to a tenth, transition from 80% to 20% of that current. internal_power of an input pin, by its when: the same energy and leakage for an edge that leaves every output still, each output on [number [lindex $::setup::loads 0]] pF\";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : \"1uA\";
@@ -238,6 +318,10 @@ proc liberty::header {library corner} {
     variable_2 : total_output_net_capacitance;
     index_1 ([index $::setup::slews]);
     index_2 ([index $::setup::loads]);
+  \}
+  power_lut_template (passive_POWER_7x1ds1) \{
+    variable_1 : input_transition_time;
+    index_1 ([index $::setup::slews]);
   \}
   power_lut_template (POWER_7x7ds1) \{
     variable_1 : input_transition_time;

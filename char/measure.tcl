@@ -17,7 +17,7 @@ proc measure::transient {description corner instance timing} {
     set step [dict get $timing step]
     set time [dict get $timing start]
     set at [decks::number $time]n
-    set until [decks::number [expr {$time + $::setup::window}]]n
+    set until [decks::number [tail_time $timing]]n
     set input_direction [expr {[dict get $instance start] ? "fall" : "rise"}]
     lassign [dict get $instance levels] from to
     set from_level [expr {$from eq "z" ? !$to : $from}]
@@ -40,8 +40,17 @@ proc measure::transient {description corner instance timing} {
     lappend lines ".meas tran qa1_$id find v(qvdd_$id) at=$at" ".meas tran qb1_$id find v(qvdd_$id) at=$until"
     lappend lines ".meas tran ia1_$id find v(qin_$id) at=$at" ".meas tran ib1_$id find v(qin_$id) at=$until"
     lappend lines ".meas tran t1_$id find i(vvdd_$id) at=$until"
-    set names [list l1_$id b1_$id d1_$id s1_$id w1_$id qa1_$id qb1_$id ia1_$id ib1_$id t1_$id]
+    set power [join [lmap input [dict get $description inputs] {
+        format "v(%s)*i(v%s)" [decks::node $input $id] [decks::node $input $id]}] +]
+    lappend lines ".meas tran p1_$id find par('$power') at=$until"
+    set names [list l1_$id b1_$id d1_$id s1_$id w1_$id qa1_$id qb1_$id ia1_$id ib1_$id t1_$id p1_$id]
     return [list $lines $names]
+}
+
+# where the energies are read: the window's end, or two steps before the stop of a transient that
+# ends sooner, from where the supply and input currents are carried on to the window's end
+proc measure::tail_time {timing} {
+    expr {min([dict get $timing start] + $::setup::window, [dict get $timing stop] - 2 * [dict get $timing step])}
 }
 
 # the current into the held output while enabled, and the time it takes to fall to a tenth once disabled
@@ -100,17 +109,29 @@ proc measure::edge {description corner instance timing values} {
     dict set result settled [settled [dict get $values l1_$id] $to $vdd]
 
     # charge from VDD over the window less leakage, and the load's share of it; leakage is the
-    # mean of the start state's and the end state's, which is the partner's start
+    # mean of the start state's and the end state's, which is the partner's start. A transient
+    # that stops before the window's end carries its last supply and input currents on to it,
+    # and counts as quiet only where the supply current above the end state's leakage, so
+    # carried on, would add at most a hundredth of the charge (or 0.1 fC). An arc creeps where
+    # at its stop that current over the whole window would add more than a two-hundredth (or
+    # 0.02 fC), and then its grid runs the whole window
     set other [expr {[dict exists $instance partner] ? [dict get $instance partner] : $id}]
     set leakage [expr {-([dict get $values b1_$id] + [dict get $values b1_$other]) / 2.0}]
-    set charge [expr {([dict get $values qa1_$id] - [dict get $values qb1_$id]) * 1e-15 - $leakage * $window}]
+    set rest [expr {($::setup::window - ([tail_time $timing] - [dict get $timing start])) * 1e-9}]
+    set charge [expr {([dict get $values qa1_$id] - [dict get $values qb1_$id]) * 1e-15
+        - [dict get $values t1_$id] * $rest - $leakage * $window}]
+    set excess [expr {abs([dict get $values t1_$id] - [dict get $values b1_$other]) * $rest}]
+    dict set result quiet [expr {$excess <= max(0.01 * abs($charge), 1e-16)}]
+    dict set result creeps [expr {abs([dict get $values t1_$id] - [dict get $values b1_$other]) * $window
+        > max(0.005 * abs($charge), 2e-17)}]
     set share 0.0
     if {[dict get $result direction] eq "rise" && $load > 0} {
         set share [expr {min(1.0, max(0.0, $charge / ($load * $vdd)))}]
     }
     dict set result supply [expr {$charge * $vdd * 1e15}]
     dict set result internal [expr {($charge * $vdd - $share * $load * $vdd * $vdd) * 1e15}]
-    set inputs [expr {([dict get $values ia1_$id] - [dict get $values ib1_$id]) * 1e-15}]
+    set inputs [expr {([dict get $values ia1_$id] - [dict get $values ib1_$id]) * 1e-15
+        - [dict get $values p1_$id] * $rest}]
     set stored [expr {[dict get $result direction] eq "rise" ? $load * $vdd * $vdd : 0.0}]
     dict set result every_source [expr {($charge * $vdd + $inputs - $stored) * 1e15}]
     dict set result tail [expr {(-[dict get $values t1_$id] + [dict get $values b1_$other]) * 1e6}]
@@ -123,10 +144,11 @@ proc measure::charge {description corner instance timing} {
     set pin [expr {[dict exists $instance pin] ? [dict get $instance pin] : [dict get $instance drive]}]
     set node [decks::node $pin $id]
     set time [dict get $timing start]
-    set until [decks::number [expr {$time + $::setup::window}]]n
+    set until [decks::number [tail_time $timing]]n
     set lines [list ".meas tran c1_$id integ i(v$node) from=[decks::number $time]n to=$until" \
-        ".meas tran b1_$id find i(v$node) at=[decks::number [expr {$time - 2 * [dict get $timing step]}]]n"]
-    set names [list c1_$id b1_$id]
+        ".meas tran b1_$id find i(v$node) at=[decks::number [expr {$time - 2 * [dict get $timing step]}]]n" \
+        ".meas tran e1_$id find i(v$node) at=$until"]
+    set names [list c1_$id b1_$id e1_$id]
     if {[dict exists $instance moves]} {
         lassign [dict get $instance moves] output direction
         set output [decks::node $output $id]
@@ -140,14 +162,77 @@ proc measure::charge {description corner instance timing} {
 }
 
 # charge over swing of one edge in fF, less the pin's DC current at both ends
-proc measure::capacitance {corner instance values} {
-    set vdd [dict get $corner vdd]
+proc measure::capacitance {corner instance timing values} {
+    lassign [pin_charge $corner instance $timing $values] charge quiet
+    return [expr {$charge / [dict get $corner vdd] * 1e15}]
+}
+
+# the charge into a pin over the window, less its DC current at both ends, and whether a deck
+# that stopped sooner may carry its last pin current on to the window's end: it may where that
+# current above the end state's would add at most a two-hundredth of the charge (or 0.01 fC)
+proc measure::pin_charge {corner instance_name timing values} {
+    upvar 1 $instance_name instance
     set id [dict get $instance id]
     set other [dict get $instance partner]
+    set rest [expr {($::setup::window - ([tail_time $timing] - [dict get $timing start])) * 1e-9}]
     set leakage [expr {-([dict get $values b1_$id] + [dict get $values b1_$other]) / 2.0 * $::setup::window * 1e-9}]
-    set charge [expr {-[dict get $values c1_$id] - $leakage}]
+    set charge [expr {-[dict get $values c1_$id] - [dict get $values e1_$id] * $rest - $leakage}]
     if {[dict get $instance start]} {
         set charge [expr {-$charge}]
     }
-    return [expr {$charge / $vdd * 1e15}]
+    set excess [expr {abs([dict get $values e1_$id] - [dict get $values b1_$other]) * $rest}]
+    list $charge [expr {$excess <= max(0.005 * abs($charge), 1e-17)}]
+}
+
+# .meas lines of an input edge that leaves every output still: charge from VDD over the window,
+# the standing current before the edge, and each driven output's level at the end
+proc measure::still {corner instance timing} {
+    set id [dict get $instance id]
+    set step [dict get $timing step]
+    set time [dict get $timing start]
+    set lines [list ".meas tran e1_$id integ i(vvdd_$id) from=[decks::number $time]n\
+        to=[decks::number [expr {$time + $::setup::window}]]n" \
+        ".meas tran b1_$id find i(vvdd_$id) at=[decks::number [expr {$time - 2 * $step}]]n"]
+    set names [list e1_$id b1_$id]
+    set number 1
+    foreach {output level} [dict get $instance levels] {
+        lappend lines ".meas tran l${number}_$id find v([decks::node $output $id])\
+            at=[decks::number [expr {[dict get $timing stop] - 2 * $step}]]n"
+        lappend names l${number}_$id
+        incr number
+    }
+    return [list $lines $names]
+}
+
+# energy of such an edge in fJ: from VDD over the window, less the mean standing current of the
+# start state and of the end state, which is the partner's start; outputs off their level are listed
+proc measure::still_energy {corner instance values} {
+    set vdd [dict get $corner vdd]
+    set id [dict get $instance id]
+    set other [dict get $instance partner]
+    set window [expr {$::setup::window * 1e-9}]
+    foreach name [list e1_$id b1_$id b1_$other] {
+        if {![dict exists $values $name]} {
+            error "no result $name"
+        }
+        if {![pool::number [dict get $values $name]]} {
+            error "$name is '[dict get $values $name]', not a number"
+        }
+    }
+    set drawn [expr {-[dict get $values e1_$id] * $vdd}]
+    set leakage [expr {-([dict get $values b1_$id] + [dict get $values b1_$other]) / 2.0 * $window * $vdd}]
+    set moved {}
+    set number 1
+    foreach {output level} [dict get $instance levels] {
+        set name l${number}_$id
+        if {![dict exists $values $name]} {
+            error "no result $name"
+        }
+        if {![settled [dict get $values $name] $level $vdd]} {
+            lappend moved $output
+        }
+        incr number
+    }
+    dict create supply [expr {$drawn * 1e15}] leakage [expr {$leakage * 1e15}] \
+        internal [expr {($drawn - $leakage) * 1e15}] moved $moved
 }

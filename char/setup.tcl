@@ -9,6 +9,12 @@ set setup::max_transition 2.5074
 # length of a transient after its edge; every output edge within its max_capacitance settles in it
 set setup::window 10.0
 
+# ns, the largest step of a deck whose edges leave the outputs still
+set setup::still_step 0.05
+
+# ns of a transient before its edge, from the operating point
+set setup::lead 0.2
+
 # share of vdd within which an output counts as settled
 set setup::settle_tolerance 0.02
 

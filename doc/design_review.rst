@@ -251,3 +251,33 @@ Every finding is listed once below with the test or run that covers it. A test t
      - medium
      - demo/flow/release_cells.tcl clears the mark after the floorplan on every project cell but ns_tap_1, and demo/flow/timing.tcl stops when a copy of the plan is missing or is another cell in the routed database.
      - ``make demo`` in every CI run, and signoff's routed check (uses of each row cell).
+   * - Slews from the state with the slowest delay
+     - Run on kit cells, the characteriser took each slew table from the side state with the slowest delay; at 1 fF the other state's edge was 22% to 24% slower, and 18 to 19 of 98 slew entries of sg13g2_mux2_1's data arcs lay more than 1% under the worst state's.
+     - medium
+     - States slowest in slew at a compare point are run over the grid too, and each entry takes its slew from the slowest of the chosen states and its delay and energies from the state with the slowest delay.
+     - tests/char.test (char-combine-order both ways, char-combine-missing-slew, char-combine-garbled-slew) and signoff's arcs check.
+   * - A state pin that the arc isolates doubles the grid
+     - A1 of ns_mux2_tg_1 while S selects A0 gives the same delay and slew to the fifth digit in both of its states, and a difference in the sixth picked both states for the full grid.
+     - low
+     - A state slower than the first by a thousandth (or 0.1 ps) or less at a compare point is a tie, and the first is kept.
+     - tests/char.test (char-slowest-tie, char-slowest-past-tie, char-slowest-tie-ns).
+   * - Characterisation past its budget
+     - The three central cells took 9.3 min at both corners on two cores, most of the budget for twelve cells; a deck's step was set by its lightest load, and every deck ran the whole 10 ns window.
+     - high
+     - Each slew's loads are split into the decks that cost least, each with its own step; an arc that reaches its end state's leakage stops its decks after the edges and carries the last supply and input currents on to the window's end, running again over the whole window where that would move the charge by more than a two-hundredth; compare decks one per load; runs of each cell and corner as separate make targets, so `make -j2 lib` keeps both cores busy.
+     - ``make bench`` (reports/bench.md); every delay and slew against the committed library, and signoff's arcs check on the energies.
+   * - Input toggles that leave the outputs still cost energy
+     - S of both muxes with A0 = A1 and A of ns_tinv_1 with TE_B high cost about 4 fJ per edge in the kit's tables, and the characteriser gave none.
+     - medium
+     - internal_power groups on each input for every side state in which its edges leave each output still, over the same 10 ns window.
+     - tests/input_energy.test, tests/crosscheck_input_energy.test (a separate deck at two points) and signoff's arcs check.
+   * - Changes that a mutation draw left alive
+     - Of twelve one-line changes drawn from char/*.tcl (seed 20261221), one more finer-step retry than stated, leakage over half the window, and a stop naming another instance's load passed every test and signoff's liberty and arcs checks.
+     - medium
+     - Tests just past the retry limit, of an edge's energies against a hand calculation, and of the point that a stop names.
+     - tests/mutants.test, each test shown to fail on its change in a scratch copy.
+   * - A current that grows again after the stop
+     - Carried on from the stop of a deck, the select arc of ns_mux2_tg_1 with A0 = 0 and A1 = 1 at typ_1p20V_25C gave rising energies at 18.6 ps up to 9.4% below a whole-window run, because its supply current reached the end state's leakage and then rose again before 10 ns; at slow_1p08V_125C the same arc creeps by the compare test and runs the whole window.
+     - medium
+     - None yet: the energies stay within signoff's factor of 1.35, and the figure is stated in the README. A test of the current at two times after the stop, or a longer least stop, would cost time that the budget does not have today.
+     - signoff's arcs check on the energies; the comparison against the committed library in the closing note of the characteriser budget work.

@@ -66,10 +66,10 @@ test char-log-good {every named result is read back} -body {
 
 # the same logs stop a whole cell, with one line and no fragment
 foreach {name log pattern} {
-    failed_measure failed_measure.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare slew 0.3294 load * (TE_B=0): no result *}
-    timestep timestep_too_small.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare slew 0.3294*: run aborted: *Timestep too small*}
-    non_numeric non_numeric_compare.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare slew 0.3294 load 0.001 (TE_B=0): l1_0 is 'nan', not a number *}
-    no_such_vector no_such_vector.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare slew 0.3294 load 0.001 (TE_B=0): no result d1_0: *no such vector*}
+    failed_measure failed_measure.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294 load * (TE_B=0): no result *}
+    timestep timestep_too_small.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294*: run aborted: *Timestep too small*}
+    non_numeric non_numeric_compare.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294 load 0.001 (TE_B=0): l1_0 is 'nan', not a number *}
+    no_such_vector no_such_vector.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294 load 0.001 (TE_B=0): no result d1_0: *no such vector*}
 } {
     test char-stop-$name "a run whose log is $log stops the cell with one line and writes no fragment" -body {
         set build [scratch_build stop_$name]
@@ -174,6 +174,34 @@ test char-slowest-second {the slower side state is picked when it comes second} 
 test char-slowest-disagree {where the two points disagree both states are kept} -body {
     char::slowest {{3 0 rise} {A1_0 0.2 A1_1 0.9} {3 6 rise} {A1_0 3.2 A1_1 3.1}}
 } -result {A1_1 A1_0}
+
+test char-slowest-tie {a state slower by a thousandth or less is a tie, and the first is kept} -body {
+    list [char::slowest {{3 0 rise} {A1_0 1.0 A1_1 1.001} {3 6 rise} {A1_0 3.0 A1_1 3.003}}] \
+        [char::slowest {{3 0 rise} {A1_1 1.001 A1_0 1.0} {3 6 rise} {A1_1 3.003 A1_0 3.0}}]
+} -result {A1_0 A1_1}
+
+test char-slowest-past-tie {a state slower by one step more than a thousandth is picked, in either order} -body {
+    list [char::slowest {{3 0 rise} {A1_0 1.0 A1_1 1.0011}}] [char::slowest {{3 0 rise} {A1_1 1.0011 A1_0 1.0}}]
+} -result {A1_1 A1_1}
+
+test char-slowest-tie-ns {below 0.1 ns the tie is 0.1 ps} -body {
+    list [char::slowest {{3 0 rise} {A1_0 0.01 A1_1 0.0101}}] [char::slowest {{3 0 rise} {A1_0 0.01 A1_1 0.01011}}]
+} -result {A1_0 A1_1}
+
+test char-combine-order {an entry takes the slowest state's delay and the slowest slew of all, in either order} -body {
+    set first [liberty::combine {A1_0 {delay 1.0 slew 2.0 internal 5.0} A1_1 {delay 2.0 slew 1.0 internal 7.0}}]
+    set second [liberty::combine {A1_1 {delay 2.0 slew 1.0 internal 7.0} A1_0 {delay 1.0 slew 2.0 internal 5.0}}]
+    list [dict get $first delay] [dict get $first slew] [dict get $first internal] [dict get $first state] \
+        [dict get $second delay] [dict get $second slew] [dict get $second internal] [dict get $second state]
+} -result {2.0 2.0 7.0 A1_1 2.0 2.0 7.0 A1_1}
+
+test char-combine-missing-slew {a state with no slew stops the entry} -body {
+    liberty::combine {A1_0 {delay 1.0 slew 2.0} A1_1 {delay 2.0}}
+} -returnCodes error -result {no slew in state A1_1}
+
+test char-combine-garbled-slew {a slew that is not a number stops the entry} -body {
+    liberty::combine {A1_0 {delay 1.0 slew nan}}
+} -returnCodes error -result {slew 'nan' in state A1_0 is not a number}
 
 test char-slowest-garbled {a delay that is not a number fails} -body {
     char::slowest {{3 0 rise} {A1_0 0.2 A1_1 fast}}

@@ -28,18 +28,23 @@ The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts i
 
 `make lib` characterises ns_mux2i_gdi_1, ns_mux2_tg_1 and ns_tinv_1 at typ_1p20V_25C and slow_1p08V_125C (the corners of signoff/nest_slice.limits.toml) on the netlists that `signoff extract` writes, and merges the fragments build/lib/CELL.CORNER.lib into build/lib/ns_typ_1p20V_25C.lib and build/lib/ns_slow_1p08V_125C.lib. The characteriser is Tcl (char/char.tcl) driving ngspice. Each run has its own folder under build/char/CELL/CORNER/ with a .spiceinit that sets one thread and loads the kit's OSDI models by absolute path, so HOME and PDK are never read. At most `nproc` runs go at once, fewer when NS_JOBS is set.
 
-The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with 0.001 pF and 0.3 pF, and only the slowest (or each state that is slowest at one of the two points) is run over the grid. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. ns_tinv_1 has three_state_enable and three_state_disable arcs from TE_B. The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled. Each deck's maximum step is at most a fifth of its fastest edge, and a deck whose outputs have not settled within 2% of vdd runs again with a longer transient.
+The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with 0.001 pF and 0.3 pF, one deck for each load, and only the states that are slowest in delay or in slew at one of the two points are run over the grid. A state within a thousandth (or 0.1 ps) of the first is a tie, since a pin that the arc isolates gives the same figures to the fifth digit (A1 of ns_mux2_tg_1 while S selects A0). Each table entry takes its delay and energies from the chosen state with the slowest delay and its slew from the slowest slew of the chosen states, because the other state's edge can be the slower one at light loads. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. ns_tinv_1 has three_state_enable and three_state_disable arcs from TE_B. The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled.
+
+Each deck's maximum step is at most a fifth of its fastest edge, input or output. The loads of each slew are split into the decks that cost least, since a deck's time is about its instances times its steps plus a fixed 0.5 s, and the step of each comes from its own fastest edge, estimated on a straight line in load between the compare points (half of that below the compare slew and 0.6 of it above). Every transient runs with `.option trtol=1`, because with the default truncation error a delay moved 1.4% at eight steps to an edge. A deck whose edges are faster than that runs again with a finer step, and one whose outputs have not settled within 2% of vdd runs again with a longer transient. The compare decks run the whole window. An arc creeps where the supply current above its end state's leakage at the window's end, at the lightest load, would add more than a two-hundredth of the charge (or 0.02 fC) over a window; the select arc of ns_mux2_tg_1 drew 11 nA more at 10 ns than its end state's leakage after drawing less at 6 ns, so nothing shorter tells. An arc that does not creep stops each grid deck at three times its estimated edge time plus 2 ns, and carries the last supply and input currents on to the window's end; the deck runs again over the whole window where that current, so carried on, would add more than a hundredth of the charge (or 0.1 fC). Pin capacitance decks stop at 4 ns on the same terms, unless an arc of the cell creeps. The GDI mux, whose node creeps, and the enable arcs of ns_tinv_1, whose end state has no partner edge to give its leakage, run the whole window. The decks of input edges that leave the outputs still run the whole window with a step of at most 50 ps.
+
+Against the libraries that whole-window decks with every load on the lightest load's step gave before (the lib/ of commit d97836e), the libraries of this method kept every delay within 1% or 1 ps at both corners. The slews that moved by more than 1% all rose (up to 5.1%, on A1 of ns_mux2i_gdi_1), as the slowest-state rule makes them. The internal energies kept within 4%, apart from the select arc of ns_mux2_tg_1 with A0 = 0 and A1 = 1 at typ_1p20V_25C, whose rising entries at 18.6 ps came out up to 9.4% lower: its supply current reaches the end state's leakage early and then draws more again before 10 ns, which the test at the stop cannot see. That arc creeps by the test above at slow_1p08V_125C and runs the whole window there.
 
 | figure | definition |
 |---|---|
 | pin capacitance | charge over swing on a 0.0966 ns ramp over 10 ns, in every state of the other inputs, the largest kept; Z of ns_tinv_1 with the driver off |
 | leakage | DC operating point in every input state, from every source; Z of ns_tinv_1 held at each rail when off |
 | internal_power | energy from VDD over 10 ns from the input edge, less the leakage of the start and end states, less the load's CV^2 in the share that VDD delivered |
+| input internal_power | for each input, every side state in which its edges leave each output still (a data pin while the other is selected, S with A0 = A1, A of ns_tinv_1 with TE_B high): energy from VDD over 10 ns from the edge, less the leakage of the start and end states, with each output on 0.001 pF, at each of the seven input transitions, as rise_power and fall_power over input transition with a when for the state |
 | max_capacitance | the load at which the slowest output slew at slow_1p08V_125C reaches 2.5074 ns, used at both corners |
 
 The 10 ns window is stated in the Liberty's comment. Every output edge within its max_capacitance settles inside it, but the GDI mux's restoring inverter still draws current while its node creeps, so the window bills part of that current. signoff's arcs check leaves it out, and that item is on signoff/pending.
 
-Beside each fragment, build/char/CELL/CORNER/ holds energy.tsv (with the energy from every source, data and select drivers included, less the load's CV^2, the time each output took to settle, and the current still flowing at the window's end), capacitance.tsv, leakage.tsv and max_capacitance.tsv for the datasheets. `tclsh char/char.tcl fragment CELL CORNER` writes a fragment again from the saved runs without ngspice. `make views` copies the merged libraries into lib/.
+Beside each fragment, build/char/CELL/CORNER/ holds energy.tsv (with the energy from every source, data and select drivers included, less the load's CV^2, the time each output took to settle, and the current still flowing at the window's end), capacitance.tsv, input_energy.tsv (the supply, leakage and internal energy of each input edge that leaves the outputs still), leakage.tsv and max_capacitance.tsv for the datasheets, and seconds, the time of the run. The runs of each cell and corner (`tclsh char/char.tcl run CELL CORNER`) are independent make targets, so `make -j2 lib` overlaps them. `tclsh char/char.tcl fragment CELL CORNER` writes a fragment from the saved runs without ngspice, the slow corner's first since it sets max_capacitance. `make views` copies the merged libraries into lib/.
 
 ## Verilog
 
@@ -148,4 +153,4 @@ These figures come from reports/demo_timing.md as written by `make demo` for thi
 
 ## Bench
 
-`make bench` deletes build/ and times CI's steps from a clean build under `taskset -c 0,1` with NS_JOBS=2: `make cells`, `make extract`, each cell's characterisation at each corner, the merge and the Verilog, `make demo`, the project's tests and `make signoff`. It prints each step's time and writes reports/bench.md with the date and commit of the run, the time of each step against the specification's budget, and each cell's characterisation time, area and max_capacitance. The budgets are measured there and never asserted in tests.
+`make bench` deletes build/ and times CI's steps from a clean build under `taskset -c 0,1` with NS_JOBS=2: `make cells`, `make extract`, the characterisation with the merge and the Verilog as `make -j2 lib verilog` with NS_JOBS=1 (two runs at once with one ngspice each, so neither core waits at the end of a run), `make demo`, the project's tests and `make signoff`. It prints each step's time and writes reports/bench.md with the date and commit of the run, the time of each step against the specification's budget, and each cell's characterisation time, area and max_capacitance. The budgets are measured there and never asserted in tests.
