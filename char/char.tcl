@@ -325,9 +325,11 @@ proc char::characterise {cell corner_name} {
         foreach {index state} [arcs::chosen $arc] {
             set name [arcs::state_name $state]
             foreach slew $slews slew_index {0 1 2 3 4 5 6} {
-                set margin [expr {$slew < $compare_slew ? 0.5 : 0.6}]
                 set estimates {}
                 foreach load $loads load_index {0 1 2 3 4 5 6} {
+                    # a step that comes from a heavier load's slower edge is held to a tenth of it,
+                    # since a fifth moved delays by 1.4% against the lightest load's finer step
+                    set margin [expr {$slew < $compare_slew ? 0.5 : ($load_index == 0 ? 1.0 : 0.6)}]
                     set fast [between [dict get $arc fastest light $name] [dict get $arc fastest heavy $name] \
                         $light_load $heavy_load $load]
                     set settle_time [between [dict get $arc settle light] [dict get $arc settle heavy] \
@@ -339,7 +341,7 @@ proc char::characterise {cell corner_name} {
                     if {[dict get $arc whole]} {
                         set interval [expr {max($window + 1.0, 1.25 * $edges + 0.5)}]
                     } else {
-                        set interval [expr {3.0 * $edges + 2.0}]
+                        set interval [expr {$slew / 0.6 + 3.0 * max($settle_time - $compare_slew / 0.6, 0.0) + 2.0}]
                     }
                     # at the lightest load an output edge can beat the input ramp itself
                     set ramp_share [expr {$load_index == 0 ? 0.7 : 1.0}]

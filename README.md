@@ -30,7 +30,7 @@ The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts i
 
 The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with 0.001 pF and 0.3 pF, one deck for each load, and only the states that are slowest in delay or in slew at one of the two points are run over the grid. A state within a thousandth (or 0.1 ps) of the first is a tie, since a pin that the arc isolates gives the same figures to the fifth digit (A1 of ns_mux2_tg_1 while S selects A0). Each table entry takes its delay and energies from the chosen state with the slowest delay and its slew from the slowest slew of the chosen states, because the other state's edge can be the slower one at light loads. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. ns_tinv_1 has three_state_enable and three_state_disable arcs from TE_B. The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled.
 
-Each deck's maximum step is at most a fifth of its fastest edge, input or output. The loads of each slew are split into the decks that cost least, since a deck's time is about its instances times its steps plus a fixed 0.5 s, and the step of each comes from its own fastest edge, estimated on a straight line in load between the compare points (half of that below the compare slew and 0.6 of it above). Every transient runs with `.option trtol=1`, because with the default truncation error a delay moved 1.4% at eight steps to an edge. A deck whose edges are faster than that runs again with a finer step, and one whose outputs have not settled within 2% of vdd runs again with a longer transient. The compare decks run the whole window. An arc creeps where the supply current above its end state's leakage at the window's end, at the lightest load, would add more than a two-hundredth of the charge (or 0.02 fC) over a window; the select arc of ns_mux2_tg_1 drew 11 nA more at 10 ns than its end state's leakage after drawing less at 6 ns, so nothing shorter tells. An arc that does not creep stops each grid deck at three times its estimated edge time plus 2 ns, and carries the last supply and input currents on to the window's end; the deck runs again over the whole window where that current, so carried on, would add more than a hundredth of the charge (or 0.1 fC). Pin capacitance decks stop at 4 ns on the same terms, unless an arc of the cell creeps. The GDI mux, whose node creeps, and the enable arcs of ns_tinv_1, whose end state has no partner edge to give its leakage, run the whole window. The decks of input edges that leave the outputs still run the whole window with a step of at most 50 ps.
+Each deck's maximum step is at most a fifth of its fastest edge, input or output. The loads of each slew are split into the decks that cost least, since a deck's time is about its instances times its steps plus a fixed 0.5 s, and the step of each comes from its own fastest edge, estimated on a straight line in load between the compare points (half of that below the compare slew, and above it all of it at the lightest load and 0.6 of it at the others, whose coarser steps moved delays by 1.4% at a fifth). Every transient runs with `.option trtol=1`, because with the default truncation error a delay moved 1.4% at eight steps to an edge. A deck whose edges are faster than that runs again with a finer step, and one whose outputs have not settled within 2% of vdd runs again with a longer transient. The compare decks run the whole window. An arc creeps where the supply current above its end state's leakage at the window's end, at the lightest load, would add more than a two-hundredth of the charge (or 0.02 fC) over a window; the select arc of ns_mux2_tg_1 drew 11 nA more at 10 ns than its end state's leakage after drawing less at 6 ns, so nothing shorter tells. An arc that does not creep stops each grid deck at the input ramp plus three times the output's estimated settling time after it plus 2 ns, and carries the last supply and input currents on to the window's end; the deck runs again over the whole window where that current, so carried on, would add more than a hundredth of the charge (or 0.1 fC). Pin capacitance decks stop at 4 ns on the same terms, unless an arc of the cell creeps. The GDI mux, whose node creeps, and the enable arcs of ns_tinv_1, whose end state has no partner edge to give its leakage, run the whole window. The decks of input edges that leave the outputs still run the whole window with a step of at most 50 ps.
 
 Against the libraries that whole-window decks with every load on the lightest load's step gave before (the lib/ of commit d97836e), the libraries of this method kept every delay within 1% or 1 ps at both corners. The slews that moved by more than 1% all rose (up to 5.1%, on A1 of ns_mux2i_gdi_1), as the slowest-state rule makes them. The internal energies kept within 4%, apart from the select arc of ns_mux2_tg_1 with A0 = 0 and A1 = 1 at typ_1p20V_25C, whose rising entries at 18.6 ps came out up to 9.4% lower: its supply current reaches the end state's leakage early and then draws more again before 10 ns, which the test at the stop cannot see. That arc creeps by the test above at slow_1p08V_125C and runs the whole window there.
 
@@ -96,58 +96,9 @@ ns_demo is a four-bit datapath in which kit flip-flops drive the select of every
 | project cells, copies under the stripes | 80 ns_mux2i_gdi_1, 120 ns_mux2_tg_1, 80 ns_tinv_1, 64 ns_tap_1 (half under each net) |
 | kit cells | 167 (29 sg13g2_dfrbpq_1), 2854.05 um2, and fill |
 | clock period | 2.0 ns |
-| worst setup slack | 0.944 ns (the copies' chains are not timed) |
+| worst setup slack | 0.950 ns (the copies' chains are not timed) |
 | worst hold slack | 0.287 ns |
 | `make demo` under `taskset -c 0,1` | 5 min 50 s (350 s, at commit 1a5a3d6), against the 6 min budget |
-
-These figures come from reports/demo_timing.md as written by `make demo` for this commit. The block is not signed off as a block; its timing is for information.
-
-## Benches
-
-Two command benches of signoff/nest_slice.toml give the specification's swing and driven rows. signoff runs each at both corners on its own extraction of the cells, with the header and netlist that it writes.
-
-benches/swing.tcl CELL fills benches/swing.sp for any cell of cells/topology.tsv. The cell runs through every input vector in binary order, each held 20 ns, with four sg13g2_inv_1 on each output, and every output is read one step before the next edge. The level meant at each vector comes from the cell's function in cells/topology.tsv, and a three-state output is not read while off. The bench prints the highest output meant as 0 (low_pct) and the lowest meant as 1 (high_pct) in % of vdd.
-
-benches/driven.tcl CELL drives every data and select pin of the cell through its own sg13g2_buf_1 from a 0.0966 ns ramp or a level. It takes each data edge in each side state that moves the output and each select edge in each state that its `when` arcs name, at 0.001 pF, 0.0234 pF and the cell's max_capacitance (0.0297 pF for ns_mux2i_gdi_1, with only two index points below it). The same circuit goes to OpenSTA through the kit's and the project's Liberty of that corner, with the held pins set by case analysis so that the matching `when` arc is used. The bench prints the largest difference between the two path delays in % of OpenSTA's (error_pct), and one line for each point.
-
-| row | figure | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|---|
-| swing_mux2i_gdi_low | highest output meant as 0, % of vdd (at most 5) | 0.0331 | 0.0427 |
-| swing_mux2i_gdi_high | lowest output meant as 1, % of vdd (at least 95) | 99.889 | 99.883 |
-| swing_mux2i_gdi_high_mismatch | the same under 30 mismatch samples, the lowest | 99.717 | not run (typical corner only) |
-| swing_mux2_tg_low | highest output meant as 0, % of vdd (at most 5) | not run (slow corner only) | 0.0001 |
-| swing_mux2_tg_high | lowest output meant as 1, % of vdd (at least 95) | not run (slow corner only) | 100 |
-| driven_mux2i_gdi | largest difference from OpenSTA, % (at most 10) | 9.756 | 10.519 |
-
-These figures come from the signoff run of `make bench` recorded in reports/bench.md. driven_mux2i_gdi misses its bound of 10% at the slow corner. The worst point is S falling with A0 = 1 and A1 = 0 at 1 fF, where the sg13g2_buf_1 that holds A0 is in series with the pass PMOS and adds about 35% to the cell's part of the path (0.1118 ns against 0.0830 ns with an ideal source on A0, in a trial copy of the bench's deck with A0 and A1 on ideal sources). The Liberty's arc is taken with ideal sources, which signoff's arcs check holds it to, so the row stays on signoff/pending with that figure.
-
-## Sign-off
-
-The project needs `signoff`, the sign-off tool installed on the machine, and does not carry its own copy of any check that it makes. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending with its reason. signoff/nest_slice.limits.toml holds the specification's corners, rows and goals and is locked (`signoff lock` compares it).
-
-The planted faults are patches in tests/faults/, each with a narrow build, and signoff's faults check requires each to fail the item named.
-
-| fault | change in a copy | build | must fail |
-|---|---|---|---|
-| mux_port_swap | S and A0 swapped on the .subckt line of ns_mux2i_gdi_1 | none | lvs, port order of ns_mux2i_gdi_1 |
-| gdi_cap_gate_only | the characteriser takes input capacitance from gate area | ns_mux2i_gdi_1's fragments from the saved runs | arcs, capacitance of A0 |
-| gdi_no_inverter | ns_mux2i_gdi_1's recipe, schematic and topology row without the restoring inverter (two devices, Y on the GDI node) | that cell's GDS and extraction | spec swing_mux2i_gdi_high |
-| tinv_enable_inverted | ns_tinv_1's layout and schematic with the stack gates on TE_B (NMOS) and TE (PMOS) | that cell's GDS and extraction | logic, ns_tinv_1 against its Verilog |
-| stale_view | the committed lef/ns_tinv_1.lef with one edge moved by a grid step | none | rebuilt, lef/ns_tinv_1.lef |
-
-## ns_demo
-
-ns_demo is a four-bit datapath in which kit flip-flops drive the select of every ns_mux2i_gdi_1 and ns_mux2_tg_1 and the enable of every ns_tinv_1, and two ns_tinv_1 per bit share a line that a flip-flop samples (demo/README.md gives its ports). `make demo` places and routes it with OpenROAD-flow-scripts on the ihp-sg13g2 platform, with the project's LEF, GDS and typical Liberty from build/, in build/demo/, and writes reports/demo_timing.md from the routed database at typ_1p20V_25C. signoff's routed check runs the kit's DRC and LVS decks on build/demo/6_final.gds and 6_final.odb and requires every row cell of the library in it.
-
-| figure | value |
-|---|---|
-| die, core | 150 um by 150 um, core set from 17.5 um to 132.5 um (rows from 17.76 um to 132.48 um in x and 18.90 um to 132.30 um in y) |
-| project cells | 4 ns_mux2i_gdi_1, 4 ns_mux2_tg_1, 8 ns_tinv_1, 4 ns_tap_1 (203.21 um2) |
-| kit cells | 75 (23 sg13g2_dfrbpq_1, 1758.15 um2), and fill |
-| clock period | 2.0 ns |
-| worst setup slack | 1.001 ns (through an ns_mux2i_gdi_1, S to Y) |
-| worst hold slack | 0.293 ns |
-| `make demo` under `taskset -c 0,1` | 2 min 48 s (168 s, on 2026-12-20) |
 
 These figures come from reports/demo_timing.md as written by `make demo` for this commit. The block is not signed off as a block; its timing is for information.
 
