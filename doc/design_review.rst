@@ -277,7 +277,7 @@ Every finding is listed once below with the test or run that covers it. A test t
      - Tests just past the retry limit, of an edge's energies against a hand calculation, and of the point that a stop names.
      - tests/mutants.test, each test shown to fail on its change in a scratch copy.
    * - A current that grows again after the stop
-     - Carried on from the stop of a deck, the select arc of ns_mux2_tg_1 with A0 = 0 and A1 = 1 at typ_1p20V_25C gave rising energies at 18.6 ps up to 9.4% below a whole-window run, because its supply current reached the end state's leakage and then rose again before 10 ns; at slow_1p08V_125C the same arc creeps by the compare test and runs the whole window.
+     - Carried on from the stop of a deck, the select arc of ns_mux2_tg_1 with A0 = 0 and A1 = 1 at typ_1p20V_25C gave rising energies at 18.6 ps up to 9.6% away from a whole-window run, higher or lower as the stop moved, because its supply current reached the end state's leakage and then rose again before 10 ns; at slow_1p08V_125C the same arc creeps by the compare test and runs the whole window.
      - medium
      - None yet: the energies stay within signoff's factor of 1.35, and the figure is stated in the README. A test of the current at two times after the stop, or a longer least stop, would cost time that the budget does not have today.
      - signoff's arcs check on the energies; the comparison against the committed library in the closing note of the characteriser budget work.

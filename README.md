@@ -32,7 +32,7 @@ The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a stra
 
 Each deck's maximum step is at most a fifth of its fastest edge, input or output. The loads of each slew are split into the decks that cost least, since a deck's time is about its instances times its steps plus a fixed 0.5 s, and the step of each comes from its own fastest edge, estimated on a straight line in load between the compare points (half of that below the compare slew, and above it all of it at the lightest load and 0.6 of it at the others, whose coarser steps moved delays by 1.4% at a fifth). Every transient runs with `.option trtol=1`, because with the default truncation error a delay moved 1.4% at eight steps to an edge. A deck whose edges are faster than that runs again with a finer step, and one whose outputs have not settled within 2% of vdd runs again with a longer transient. The compare decks run the whole window. An arc creeps where the supply current above its end state's leakage at the window's end, at the lightest load, would add more than a two-hundredth of the charge (or 0.02 fC) over a window; the select arc of ns_mux2_tg_1 drew 11 nA more at 10 ns than its end state's leakage after drawing less at 6 ns, so nothing shorter tells. An arc that does not creep stops each grid deck at the input ramp plus three times the output's estimated settling time after it plus 2 ns, and carries the last supply and input currents on to the window's end; the deck runs again over the whole window where that current, so carried on, would add more than a hundredth of the charge (or 0.1 fC). Pin capacitance decks stop at 4 ns on the same terms, unless an arc of the cell creeps. The GDI mux, whose node creeps, and the enable arcs of ns_tinv_1, whose end state has no partner edge to give its leakage, run the whole window. The decks of input edges that leave the outputs still run the whole window with a step of at most 50 ps.
 
-Against the libraries that whole-window decks with every load on the lightest load's step gave before (the lib/ of commit d97836e), the libraries of this method kept every delay within 1% or 1 ps at both corners. The slews that moved by more than 1% all rose (up to 5.1%, on A1 of ns_mux2i_gdi_1), as the slowest-state rule makes them. The internal energies kept within 4%, apart from the select arc of ns_mux2_tg_1 with A0 = 0 and A1 = 1 at typ_1p20V_25C, whose rising entries at 18.6 ps came out up to 9.4% lower: its supply current reaches the end state's leakage early and then draws more again before 10 ns, which the test at the stop cannot see. That arc creeps by the test above at slow_1p08V_125C and runs the whole window there.
+Against the libraries that whole-window decks with every load on the lightest load's step gave before (the lib/ of commit d97836e), the libraries of this method kept every delay within 1% or 1 ps at both corners. The slews that moved by more than 1% all rose (up to 5.1%, on A1 of ns_mux2i_gdi_1), as the slowest-state rule makes them. The internal energies kept within 7%, apart from the select arc of ns_mux2_tg_1 with A0 = 0 and A1 = 1 at typ_1p20V_25C, whose rising entries at 18.6 ps came out up to 9.6% away, higher or lower as the stop moved between trial runs: its supply current reaches the end state's leakage early and then draws more again before 10 ns, which the test at the stop cannot see. That arc creeps by the test above at slow_1p08V_125C and runs the whole window there.
 
 | figure | definition |
 |---|---|
@@ -65,7 +65,7 @@ benches/driven.tcl CELL drives every data and select pin of the cell through its
 | swing_mux2i_gdi_high_mismatch | the same under 30 mismatch samples, the lowest | 99.717 | not run (typical corner only) |
 | swing_mux2_tg_low | highest output meant as 0, % of vdd (at most 5) | not run (slow corner only) | 0.0001 |
 | swing_mux2_tg_high | lowest output meant as 1, % of vdd (at least 95) | not run (slow corner only) | 100 |
-| driven_mux2i_gdi | largest difference from OpenSTA, % (at most 10) | 9.756 | 10.519 |
+| driven_mux2i_gdi | largest difference from OpenSTA, % (at most 10) | 9.743 | 10.524 |
 
 These figures come from the signoff run of `make bench` recorded in reports/bench.md. driven_mux2i_gdi misses its bound of 10% at the slow corner. The worst point is S falling with A0 = 1 and A1 = 0 at 1 fF, where the sg13g2_buf_1 that holds A0 is in series with the pass PMOS and adds about 35% to the cell's part of the path (0.1118 ns against 0.0830 ns with an ideal source on A0, in a trial copy of the bench's deck with A0 and A1 on ideal sources). The Liberty's arc is taken with ideal sources, which signoff's arcs check holds it to, so the row stays on signoff/pending with that figure.
 
