@@ -235,8 +235,7 @@ proc char::characterise {cell corner_name} {
     # side states compared at two grid points, one deck a load, so that each deck's step comes
     # from its own edges; a light load's edges are seldom faster than 15 ps and a heavy load's than 100 ps, and a deck whose
     # edges beat its step runs again. An arc whose supply current at the lightest load still
-    # creeps at the window's end runs its grid over the whole window: the select arc of
-    # ns_mux2_tg_1 drew 11 nA more than its end state's leakage at 10 ns after less at 6 ns
+    # creeps at the window's end runs its grid over the whole window
     set arcs [arcs::plan $description]
     set specs [dict create]
     set arc_number 0
@@ -329,7 +328,7 @@ proc char::characterise {cell corner_name} {
                 foreach load $loads load_index {0 1 2 3 4 5 6} {
                     # a step that comes from a heavier load's slower edge is held to a tenth of it,
                     # since a fifth moved delays by 1.4% against the lightest load's finer step
-                    set margin [expr {$slew < $compare_slew ? 0.5 : ($load_index == 0 ? 1.0 : 0.6)}]
+                    set margin [expr {$slew < $compare_slew ? 0.5 : ($load_index == 0 ? 1.0 : 0.5)}]
                     set fast [between [dict get $arc fastest light $name] [dict get $arc fastest heavy $name] \
                         $light_load $heavy_load $load]
                     set settle_time [between [dict get $arc settle light] [dict get $arc settle heavy] \

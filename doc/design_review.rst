@@ -277,7 +277,42 @@ Every finding is listed once below with the test or run that covers it. A test t
      - Tests just past the retry limit, of an edge's energies against a hand calculation, and of the point that a stop names.
      - tests/mutants.test, each test shown to fail on its change in a scratch copy.
    * - A current that grows again after the stop
-     - Carried on from the stop of a deck, the select arc of ns_mux2_tg_1 with A0 = 0 and A1 = 1 at typ_1p20V_25C gave rising energies at 18.6 ps up to 9.6% away from a whole-window run, higher or lower as the stop moved, because its supply current reached the end state's leakage and then rose again before 10 ns; at slow_1p08V_125C the same arc creeps by the compare test and runs the whole window.
+     - Carried on from the stop of a deck, the select arc of ns_mux2_tg_1 with A0 = 0 and A1 = 1 at typ_1p20V_25C gave rising energies at 18.6 ps up to 9.6% away from a whole-window run, higher or lower as the stop moved, because its supply current seemed to reach the end state's leakage and then rise again before 10 ns.
      - medium
-     - None yet: the energies stay within signoff's factor of 1.35, and the figure is stated in the README. A test of the current at two times after the stop, or a longer least stop, would cost time that the budget does not have today.
-     - signoff's arcs check on the energies; the comparison against the committed library in the closing note of the characteriser budget work.
+     - The fresh review traced it to ringing of the trapezoidal rule (next row); under gear the arc no longer creeps and its energies keep within 6.4% of the earlier whole-window library.
+     - The comparison against the earlier library in the closing note of the characteriser budget work.
+   * - Supply current ringing under the trapezoidal rule (fresh review of the characteriser's budget work)
+     - ns_mux2_tg_1, S rising with A0 = 0 and A1 = 1, typ, 18.6 ps, 1 fF: the VDD current read -12.8 nA at 10 ns and +28.4 nA at 99 ns under trap, where the end state's operating point draws -0.096 nA and gear gives -0.0960 nA at every sample; the charge integral was stable. The creep test and the current carried on from a stop read the ringing.
+     - high
+     - Every transient runs with method=gear (delays within 0.5% of a fine-step run on the deck that trap moved by 1.4%).
+     - The reviewer's decks (checked by run); the comparison of energies against the earlier library in the closing note.
+   * - A degraded GDI edge past max_capacitance does not finish inside the window
+     - ns_mux2i_gdi_1, A0 falling with S = 0, slow, 2.5074 ns, 0.3 pF: delay 10.75 ns, Y at 36% of vdd at the window's end, so taking the whole CV^2 off the window's supply energy gives about -0.22 pJ.
+     - medium
+     - None yet: the point is ten times past the cell's max_capacitance (0.0297 pF), where no tool uses it; the energy rule (only the share of the load's charge that VDD delivered inside the window) is for the study to settle with the datasheets.
+     - Not covered yet (order of work 9).
+   * - make -j with the characteriser's own pool
+     - Each run starts a pool of nproc ngspice runs, so `make -j2 lib` without NS_JOBS runs twice nproc.
+     - low
+     - make bench sets NS_JOBS=1 with -j2, and CI runs make without -j; the README says NS_JOBS lowers the pool.
+     - ``make bench``.
+   * - Stale runs behind a fragment
+     - A failed run leaves the earlier .tsv records and results.tcl of that cell and corner, and `char.tcl fragment` could write Liberty from them.
+     - medium
+     - The run deletes its folder before it starts and writes results.tcl only at its end, and make rebuilds the fragment only from a results.tcl newer than the netlist; a stamp of the netlist in results.tcl is not there yet.
+     - Not covered by a test yet.
+   * - Input-energy step of 50 ps against internal edges
+     - The fresh review found a 50 ps step 2.2 times off on S of ns_mux2_tg_1 at an 18.6 ps input; the characteriser takes a fifth of the slew there (3.7 ps) and 50 ps only on slow ramps, where 50 ps against 19 ps moved the S energy by 0.02 fJ of 11 fJ.
+     - low
+     - None: the step is the smaller of a fifth of the slew and 50 ps.
+     - tests/input_energy.test (input-energy-timing).
+   * - max_capacitance with no crossing inside the grid
+     - ns_mux2_tg_1's slowest slew at 0.3 pF is 1.87 ns at slow, short of 2.5074 ns.
+     - low
+     - The heaviest index load is taken, never a value past the grid.
+     - tests/char.test (char-max-capacitance-never, char-max-capacitance-just).
+   * - Reruns without a count
+     - The finer and longer reruns must stop by count.
+     - low
+     - At most four rounds (char::rounds), then the cell stops naming its point.
+     - tests/mutants.test (retry-finer-past-limit, retry-longer-past-limit).

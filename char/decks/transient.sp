@@ -6,9 +6,10 @@ $title
 
 $instances
 $initial
-* a deck's step follows its own edges, and the default truncation error moved a delay 1.4% with
-* eight steps to an edge; a tighter one keeps it within 0.6% at no more cost
-.option trtol=1
+* the trapezoidal rule left a current ringing at tens of nA long after the edges, which the
+* tests for a settled supply current read as creep; gear keeps delays within 0.5% of a
+* fine-step run at eight steps to an edge
+.option method=gear
 .tran ${print_step}n ${stop}n 0 ${max_step}n
 
 $measures
