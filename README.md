@@ -65,7 +65,7 @@ benches/driven.tcl CELL drives every data and select pin of the cell through its
 | swing_mux2i_gdi_high_mismatch | the same under 30 mismatch samples, the lowest | 99.717 | not run (typical corner only) |
 | swing_mux2_tg_low | highest output meant as 0, % of vdd (at most 5) | not run (slow corner only) | 0.0001 |
 | swing_mux2_tg_high | lowest output meant as 1, % of vdd (at least 95) | not run (slow corner only) | 100 |
-| driven_mux2i_gdi | largest difference from OpenSTA, % (at most 10) | 9.743 | 10.524 |
+| driven_mux2i_gdi | largest difference from OpenSTA, % (at most 10) | 9.800 | 10.539 |
 
 These figures come from the signoff run of `make bench` recorded in reports/bench.md. driven_mux2i_gdi misses its bound of 10% at the slow corner. The worst point is S falling with A0 = 1 and A1 = 0 at 1 fF, where the sg13g2_buf_1 that holds A0 is in series with the pass PMOS and adds about 35% to the cell's part of the path (0.1118 ns against 0.0830 ns with an ideal source on A0, in a trial copy of the bench's deck with A0 and A1 on ideal sources). The Liberty's arc is taken with ideal sources, which signoff's arcs check holds it to, so the row stays on signoff/pending with that figure.
 
@@ -96,8 +96,8 @@ ns_demo is a four-bit datapath in which kit flip-flops drive the select of every
 | project cells, copies under the stripes | 80 ns_mux2i_gdi_1, 120 ns_mux2_tg_1, 80 ns_tinv_1, 64 ns_tap_1 (half under each net) |
 | kit cells | 167 (29 sg13g2_dfrbpq_1), 2854.05 um2, and fill |
 | clock period | 2.0 ns |
-| worst setup slack | 0.950 ns (the copies' chains are not timed) |
-| worst hold slack | 0.287 ns |
+| worst setup slack | 0.915 ns (the copies' chains are not timed) |
+| worst hold slack | 0.284 ns |
 | `make demo` under `taskset -c 0,1` | 5 min 50 s (350 s, at commit 1a5a3d6), against the 6 min budget |
 
 These figures come from reports/demo_timing.md as written by `make demo` for this commit. The block is not signed off as a block; its timing is for information.
