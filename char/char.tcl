@@ -233,9 +233,9 @@ proc char::characterise {cell corner_name} {
     set compare_loads [lmap point $::setup::compare_points {lindex $loads [lindex $point 1]}]
 
     # side states compared at two grid points, one deck a load, so that each deck's step comes
-    # from its own edges; a light load's edges are seldom faster than 15 ps and a heavy load's than 100 ps, and a deck whose
-    # edges beat its step runs again. An arc whose supply current at the lightest load still
-    # creeps at the window's end runs its grid over the whole window
+    # from its own edges; a light load's edges are seldom faster than 15 ps and a heavy load's
+    # than 100 ps, and a deck whose edges beat its step runs again. An arc whose supply current
+    # at the lightest load still creeps at the window's end runs its grid over the whole window
     set arcs [arcs::plan $description]
     set specs [dict create]
     set arc_number 0
@@ -369,7 +369,7 @@ proc char::characterise {cell corner_name} {
     # a deck stops at 4 ns and runs again over the whole window where a pin current still flows,
     # and runs the whole window at once in a cell with an arc that creeps
     set slew $::setup::capacitance_slew
-    set creeping [expr {[llength [lsearch -all -index 1 [lmap arc $plans {list x [dict get $arc creeps]}] 1]] > 0}]
+    set creeping [expr {1 in [lmap arc $plans {dict get $arc creeps}]}]
     set capacitance_interval [expr {$creeping ? $window + 1.0 : 4.0}]
     foreach pin [concat [dict get $description inputs] [dict keys [dict get $description three_state]]] {
         dict set specs [list capacitance $pin] [dict create kind capacitance slew $slew \

@@ -36,6 +36,12 @@ proc decks::node {port id} {
     return [string tolower $port]_$id
 }
 
+# the power that the input sources of one instance deliver, as an expression
+proc decks::input_power {description id} {
+    join [lmap input [dict get $description inputs] {
+        format "v(%s)*i(v%s)" [node $input $id] [node $input $id]}] +
+}
+
 proc decks::pwl {low high timing} {
     set start [dict get $timing start]
     set points [list 0 $low [number $start]n $low [number [expr {$start + [dict get $timing ramp]}]]n $high]
@@ -78,8 +84,7 @@ proc decks::instance {description corner instance timing} {
 
         # integrators: charge from VDD in fC, and energy from the inputs in fJ, on 1 fF each; the
         # resistors give the operating point a path, and over a 1 ms time constant lose nothing
-        set power [join [lmap input [dict get $description inputs] {
-            format "v(%s)*i(v%s)" [node $input $id] [node $input $id]}] +]
+        set power [input_power $description $id]
         lappend lines "fvdd_$id 0 qvdd_$id vvdd_$id 1" "cvdd_$id qvdd_$id 0 1f" "rvdd_$id qvdd_$id 0 1e12"
         lappend lines "bin_$id 0 qin_$id i=$power" "cin_$id qin_$id 0 1f" "rin_$id qin_$id 0 1e12"
     } elseif {[dict exists $instance output_load]} {

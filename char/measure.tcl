@@ -40,9 +40,7 @@ proc measure::transient {description corner instance timing} {
     lappend lines ".meas tran qa1_$id find v(qvdd_$id) at=$at" ".meas tran qb1_$id find v(qvdd_$id) at=$until"
     lappend lines ".meas tran ia1_$id find v(qin_$id) at=$at" ".meas tran ib1_$id find v(qin_$id) at=$until"
     lappend lines ".meas tran t1_$id find i(vvdd_$id) at=$until"
-    set power [join [lmap input [dict get $description inputs] {
-        format "v(%s)*i(v%s)" [decks::node $input $id] [decks::node $input $id]}] +]
-    lappend lines ".meas tran p1_$id find par('$power') at=$until"
+    lappend lines ".meas tran p1_$id find par('[decks::input_power $description $id]') at=$until"
     set names [list l1_$id b1_$id d1_$id s1_$id w1_$id qa1_$id qb1_$id ia1_$id ib1_$id t1_$id p1_$id]
     return [list $lines $names]
 }

@@ -203,6 +203,30 @@ test char-combine-garbled-slew {a slew that is not a number stops the entry} -bo
     liberty::combine {A1_0 {delay 1.0 slew nan}}
 } -returnCodes error -result {slew 'nan' in state A1_0 is not a number}
 
+test char-groups-split {a light load whose edge needs a tenth of the others' step gets a deck of its own} -body {
+    char::cheapest_groups {{0 0.001 11.0} {1 0.01 11.0} {2 0.01 11.0}}
+} -result {0 {1 2}}
+
+test char-groups-merge {loads on one step share one deck, since each deck costs its models} -body {
+    char::cheapest_groups {{0 0.01 11.0} {1 0.01 11.0} {2 0.01 11.0}}
+} -result {{0 1 2}}
+
+test char-groups-garbled {a step that is not a positive number fails} -body {
+    char::cheapest_groups {{0 0.01 11.0} {1 0 11.0}}
+} -returnCodes error -result {cheapest_groups: '0' of load 1 is not a positive number}
+
+test char-groups-empty {no loads fails} -body {
+    char::cheapest_groups {}
+} -returnCodes error -result {cheapest_groups: no loads}
+
+test char-between {a figure on the line between the compare loads, held to the nearer end outside them} -body {
+    list [char::between 1.0 3.0 0.0 1.0 0.5] [char::between 1.0 3.0 0.0 1.0 -1.0] [char::between 1.0 3.0 0.0 1.0 2.0]
+} -result {2.0 1.0 3.0}
+
+test char-between-garbled {a figure that is not a number fails} -body {
+    char::between 1.0 fast 0.0 1.0 0.5
+} -returnCodes error -result {between: 'fast' is not a number}
+
 test char-slowest-garbled {a delay that is not a number fails} -body {
     char::slowest {{3 0 rise} {A1_0 0.2 A1_1 fast}}
 } -returnCodes error -match glob -result {slowest: delay 'fast'*}

@@ -1,32 +1,10 @@
 # after the grid: fixes (FIRM, which DEF writes as FIXED) each stress copy of the plan at its step from a TopMetal1 stripe of its net
 set plan_file [file normalize [file join [file dirname [info script]] .. .. build demo stress stress.tsv]]
 
+source [file join [file dirname [info script]] stripes.tcl]
 set block [ord::get_db_block]
-set core [$block getCoreArea]
-
-# stripes of each net inside the core, left edge and width in database units
-set stripes [dict create VDD {} VSS {}]
-foreach net_name {VDD VSS} {
-    set net [$block findNet $net_name]
-    if {$net eq "NULL"} {
-        error "stress_place: no net $net_name"
-    }
-    foreach swire [$net getSWires] {
-        foreach box [$swire getWires] {
-            if {[$box isVia] || [[$box getTechLayer] getName] ne "TopMetal1"} {
-                continue
-            }
-            if {[$box yMax] - [$box yMin] <= [$box xMax] - [$box xMin]
-                    || [$box xMin] < [$core xMin] || [$box xMax] > [$core xMax]} {
-                continue
-            }
-            dict lappend stripes $net_name [list [$box xMin] [expr {[$box xMax] - [$box xMin]}]]
-        }
-    }
-    dict set stripes $net_name [lsort -integer -index 0 [dict get $stripes $net_name]]
-    if {[llength [dict get $stripes $net_name]] == 0} {
-        error "stress_place: no TopMetal1 stripe of $net_name inside the core"
-    }
+if {[catch {core_stripes $block} stripes]} {
+    error "stress_place: $stripes"
 }
 
 # rows by orientation, bottom up
@@ -51,9 +29,8 @@ close $channel
 
 # the left edges on the site grid from one cell width left of a stripe to its right edge
 proc stress_steps {stripe width row_x site_width} {
-    lassign $stripe stripe_x stripe_width
+    lassign $stripe stripe_x last
     set first [expr {$row_x + $site_width * int(ceil(double($stripe_x - $width - $row_x) / $site_width))}]
-    set last [expr {$stripe_x + $stripe_width}]
     list $first [expr {($last - $first) / $site_width + 1}]
 }
 

@@ -74,17 +74,9 @@ set plan_file build/demo/stress/stress.tsv
 set channel [open $plan_file r]
 set plan [split [string trim [read $channel]] \n]
 close $channel
-set stripes [dict create]
-foreach net_name {VDD VSS} {
-    foreach swire [[$block findNet $net_name] getSWires] {
-        foreach box [$swire getWires] {
-            if {![$box isVia] && [[$box getTechLayer] getName] eq "TopMetal1"
-                    && [$box yMax] - [$box yMin] > [$box xMax] - [$box xMin]
-                    && [$box xMin] >= [[$block getCoreArea] xMin] && [$box xMax] <= [[$block getCoreArea] xMax]} {
-                dict lappend stripes $net_name [list [$box xMin] [$box xMax]]
-            }
-        }
-    }
+source [file join [file dirname [info script]] stripes.tcl]
+if {[catch {core_stripes $block} stripes]} {
+    error "timing: $stripes"
 }
 set stress [dict create]
 foreach line $plan {
