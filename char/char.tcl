@@ -23,118 +23,278 @@ proc char::stop {context message} {
 }
 
 # transient decks with their retries: a longer interval where an output had not settled, a finer
-# step where an output edge was faster than five steps
+# step where an output edge was faster than five steps. Decks of one slew and kind run together
+# where that costs less, each on the finest step and the longest interval among them; a failed
+# result sends its own deck round again, and the others go round unchanged
 proc char::transients {description corner netlist specs} {
     variable rounds
     variable longest
     set context "[dict get $description name] [dict get $corner name]"
     set done [dict create]
-    for {set round 1} {[dict size $specs] > 0} {incr round} {
+    dict for {key spec} $specs {
+        dict set specs $key round 1
+    }
+    while {[dict size $specs] > 0} {
         set jobs [dict create]
-        set timings [dict create]
-        foreach key [dict keys $specs] {
-            set spec [dict get $specs $key]
-            set timing [decks::timing [dict get $spec slew] [dict get $spec interval] [dict get $spec step] $::setup::lead]
-            dict set timings $key $timing
+        set packs [dict create]
+        foreach keys [pack $specs] {
+            set first [lindex $keys 0]
+            set members [lmap key $keys {dict get $specs $key}]
+            set timing [decks::timing [dict get $specs $first slew] \
+                [tcl::mathfunc::max {*}[lmap spec $members {dict get $spec interval}]] \
+                [tcl::mathfunc::min {*}[lmap spec $members {dict get $spec step}]] $::setup::lead]
             set lines {}
             set names {}
-            foreach instance [dict get $spec instances] {
-                if {[dict get $spec kind] eq "capacitance"} {
-                    lassign [measure::charge $description $corner $instance $timing] more more_names
-                } else {
-                    lassign [measure::transient $description $corner $instance $timing] more more_names
+            set instances {}
+            set offsets {}
+            set member_names {}
+            foreach spec $members {
+                set offset [llength $instances]
+                lappend offsets $offset
+                set own {}
+                foreach instance [shifted [dict get $spec instances] $offset] {
+                    if {[dict get $spec kind] eq "capacitance"} {
+                        lassign [measure::charge $description $corner $instance $timing] more more_names
+                    } else {
+                        lassign [measure::transient $description $corner $instance $timing] more more_names
+                    }
+                    lappend lines {*}$more
+                    lappend names {*}$more_names
+                    lappend own {*}$more_names
+                    lappend instances $instance
                 }
-                lappend lines {*}$more
-                lappend names {*}$more_names
+                lappend member_names $own
             }
-            set deck [decks::transient $description $corner $netlist "[dict get $description name] [dict get $spec label]" \
-                [dict get $spec instances] $timing $lines]
-            pool::prepare [dict get $spec folder] $corner $deck
-            dict set jobs $key [list [dict get $spec folder] $names]
+            set title "[dict get $description name] [dict get $specs $first label]"
+            if {[llength $keys] > 1} {
+                append title " and [expr {[llength $keys] - 1}] more decks"
+            }
+            set folder [dict get $specs $first folder]
+            pool::prepare $folder $corner [decks::transient $description $corner $netlist $title $instances $timing $lines]
+            dict set jobs $first [list $folder $names]
+            dict set packs $first [dict create keys $keys offsets $offsets names $member_names \
+                timing $timing folder $folder]
         }
 
         set results [pool::run $jobs]
         set next [dict create]
-        foreach key [dict keys $specs] {
-            set result [dict get $results $key]
-            set spec [dict get $specs $key]
-            set timing [dict get $timings $key]
-            lassign $result status values
-            set label [dict get $spec label]
-            if {$status ne "ok"} {
-                set point [point $spec $values]
-                if {[string match "no result *out of interval*" $values] && $round < $rounds
-                        && [dict get $spec interval] * 2 <= $longest} {
-                    note $round $spec $timing "longer: $values"
-                    dict set spec interval [expr {[dict get $spec interval] * 2}]
+        dict for {first pack} $packs {
+            set timing [dict get $pack timing]
+            set outcomes [unpack $specs $pack [dict get $results $first]]
+            foreach key [dict get $pack keys] {
+                set spec [dict get $specs $key]
+                set round [dict get $spec round]
+                set label [dict get $spec label]
+                if {![dict exists $outcomes $key]} {
+                    note $round $spec $timing "again alone: its deck failed naming none of its instances"
+                    dict set spec alone 1
                     dict set next $key $spec
                     continue
                 }
-                stop $context "$label$point: $values ([dict get $spec folder]/run.log)"
-            }
-            set unsettled {}
-            set loud {}
-            set fastest {}
-            foreach instance [dict get $spec instances] {
-                if {[dict get $spec kind] eq "capacitance"} {
-                    if {[dict exists $values s1_[dict get $instance id]]} {
-                        lappend fastest [expr {[dict get $values s1_[dict get $instance id]] * 1e9}]
+                lassign [dict get $outcomes $key] status values
+                dict set spec round [expr {$round + 1}]
+                if {$status ne "ok"} {
+                    set point [point $spec $values]
+                    if {[string match "no result *out of interval*" $values] && $round < $rounds
+                            && [dict get $timing interval] * 2 <= $longest} {
+                        note $round $spec $timing "longer: $values"
+                        dict set spec interval [expr {[dict get $timing interval] * 2}]
+                        dict set next $key $spec
+                        continue
                     }
-                    if {![lindex [measure::pin_charge $corner instance $timing $values] 1]} {
+                    stop $context "$label$point: $values ([dict get $pack folder]/run.log)"
+                }
+                set unsettled {}
+                set loud {}
+                set creeping {}
+                set fastest {}
+                foreach instance [dict get $spec instances] {
+                    if {[dict get $spec kind] eq "capacitance"} {
+                        if {[dict exists $values s1_[dict get $instance id]]} {
+                            lappend fastest [expr {[dict get $values s1_[dict get $instance id]] * 1e9}]
+                        }
+                        if {![lindex [measure::pin_charge $corner instance $timing $values] 1]} {
+                            lappend loud [dict get $instance id]
+                        }
+                        continue
+                    }
+                    set edge [measure::edge $description $corner $instance $timing $values]
+                    if {![dict get $edge settled]} {
+                        lappend unsettled [dict get $instance id]
+                    }
+                    if {[dict exists $edge quiet] && ![dict get $edge quiet]} {
                         lappend loud [dict get $instance id]
                     }
+                    if {[dict exists $spec creep_check] && [dict exists $edge creeps] && [dict get $edge creeps]} {
+                        lappend creeping [dict get $instance id]
+                    }
+                    if {[dict exists $edge slew] && ![dict exists $edge disable]} {
+                        lappend fastest [dict get $edge slew]
+                    }
+                }
+                if {[llength $unsettled] > 0} {
+                    if {$round >= $rounds || [dict get $timing interval] * 2 > $longest} {
+                        stop $context "$label[point $spec "_[lindex $unsettled 0]"]: output not settled\
+                            within [decks::number [dict get $timing interval]] ns"
+                    }
+                    note $round $spec $timing "longer: instances $unsettled not settled"
+                    dict set spec interval [expr {[dict get $timing interval] * 2}]
+                    dict set next $key $spec
                     continue
                 }
-                set edge [measure::edge $description $corner $instance $timing $values]
-                if {![dict get $edge settled]} {
-                    lappend unsettled [dict get $instance id]
+                # a transient that stopped before the window's end while a current still flowed runs
+                # again over the whole window
+                if {[llength $loud] > 0 && [dict get $timing interval] < $::setup::whole_interval
+                        && [dict exists $spec carried]} {
+                    if {$round >= $rounds} {
+                        stop $context "$label[point $spec "_[lindex $loud 0]"]: supply current still flowing\
+                            at [decks::number [dict get $timing interval]] ns"
+                    }
+                    note $round $spec $timing "whole window: instances $loud still drawing current"
+                    dict set spec interval [expr {$::setup::whole_interval}]
+                    dict set next $key $spec
+                    continue
                 }
-                if {[dict exists $edge quiet] && ![dict get $edge quiet]} {
-                    lappend loud [dict get $instance id]
+                # a compare deck that stopped while its supply current would still creep over the
+                # window runs again over the whole window, where the creep is judged
+                if {[llength $creeping] > 0 && [dict get $timing interval] < $::setup::whole_interval} {
+                    if {$round >= $rounds} {
+                        stop $context "$label[point $spec "_[lindex $creeping 0]"]: supply current still creeping\
+                            at [decks::number [dict get $timing interval]] ns"
+                    }
+                    note $round $spec $timing "whole window: instances $creeping may creep"
+                    dict set spec interval [expr {$::setup::whole_interval}]
+                    dict set next $key $spec
+                    continue
                 }
-                if {[dict exists $edge slew] && ![dict exists $edge disable]} {
-                    lappend fastest [dict get $edge slew]
+                set fastest [tcl::mathfunc::min {*}$fastest [dict get $spec slew]]
+                if {5 * [dict get $timing step] > $fastest * 1.0001} {
+                    if {$round >= $rounds} {
+                        stop $context "$label: step [dict get $timing step] ns is over a fifth of a $fastest ns edge"
+                    }
+                    note $round $spec $timing "finer: an edge of $fastest ns"
+                    dict set spec step [expr {$fastest / 5.0 * 0.95}]
+                    dict set next $key $spec
+                    continue
                 }
+                note $round $spec $timing done
+                dict set done $key [list $timing $values]
             }
-            if {[llength $unsettled] > 0} {
-                if {$round >= $rounds || [dict get $spec interval] * 2 > $longest} {
-                    stop $context "$label[point $spec "_[lindex $unsettled 0]"]: output not settled\
-                        within [decks::number [dict get $timing interval]] ns"
-                }
-                note $round $spec $timing "longer: instances $unsettled not settled"
-                dict set spec interval [expr {[dict get $spec interval] * 2}]
-                dict set next $key $spec
-                continue
-            }
-            # a transient that stopped before the window's end while a current still flowed runs
-            # again over the whole window
-            if {[llength $loud] > 0 && [dict get $spec interval] < $::setup::window + 1.0
-                    && [dict exists $spec carried]} {
-                if {$round >= $rounds} {
-                    stop $context "$label[point $spec "_[lindex $loud 0]"]: supply current still flowing\
-                        at [decks::number [dict get $timing interval]] ns"
-                }
-                note $round $spec $timing "whole window: instances $loud still drawing current"
-                dict set spec interval [expr {$::setup::window + 1.0}]
-                dict set next $key $spec
-                continue
-            }
-            set fastest [tcl::mathfunc::min {*}$fastest [dict get $spec slew]]
-            if {5 * [dict get $timing step] > $fastest * 1.0001} {
-                if {$round >= $rounds} {
-                    stop $context "$label: step [dict get $timing step] ns is over a fifth of a $fastest ns edge"
-                }
-                note $round $spec $timing "finer: an edge of $fastest ns"
-                dict set spec step [expr {$fastest / 5.0 * 0.95}]
-                dict set next $key $spec
-                continue
-            }
-            note $round $spec $timing done
-            dict set done $key [list $timing $values]
         }
         set specs $next
     }
     return $done
+}
+
+# a deck's instances numbered on from an offset, partners with them
+proc char::shifted {instances offset} {
+    lmap instance $instances {
+        dict set instance id [expr {[dict get $instance id] + $offset}]
+        if {[dict exists $instance partner]} {
+            dict set instance partner [expr {[dict get $instance partner] + $offset}]
+        }
+        set instance
+    }
+}
+
+# each member's own results from a deck run together, numbered back from its offset: key {ok
+# values} or key {error message}. A run that failed is read again for each member's own names, so
+# that members whose results are all there go on; where a member's failure names none of its
+# instances (an aborted run), no member gets an outcome and each runs alone. A single member
+# takes any failure as its own
+proc char::unpack {specs pack result} {
+    lassign $result status values
+    set keys [dict get $pack keys]
+    if {$status ne "ok" && [llength $keys] == 1} {
+        return [dict create [lindex $keys 0] $result]
+    }
+    set outcomes [dict create]
+    foreach key $keys offset [dict get $pack offsets] names [dict get $pack names] {
+        set from $offset
+        set to [expr {$offset + [llength [dict get $specs $key instances]]}]
+        if {$status ne "ok"} {
+            lassign [pool::read_log [file join [dict get $pack folder] run.log] $names] own_status values
+            if {$own_status ne "ok"} {
+                if {![regexp {\m[a-z]+\d*_(\d+)\M} $values -> id] || $id < $from || $id >= $to} {
+                    return [dict create]
+                }
+                dict set outcomes $key [list error [regsub -all -- "\\m(\[a-z\]+\\d*)_$id\\M" $values \
+                    "\\1_[expr {$id - $from}]"]]
+                continue
+            }
+        }
+        set own [dict create]
+        dict for {name value} $values {
+            if {![regexp {^(.*)_(\d+)$} $name -> stem id]} {
+                error "unpack: result '$name' names no instance"
+            }
+            if {$id >= $from && $id < $to} {
+                dict set own ${stem}_[expr {$id - $from}] $value
+            }
+        }
+        dict set outcomes $key [list ok $own]
+    }
+    return $outcomes
+}
+
+# the specs of a round as lists of keys, each list one deck: specs of one slew and kind are joined
+# wherever one deck costs less than two, at the finest step and the longest interval of the two,
+# the pair that saves most first; a spec that must run alone stays alone
+proc char::pack {specs} {
+    variable step_cost
+    variable deck_cost
+    set clusters {}
+    set alone {}
+    dict for {key spec} $specs {
+        if {[dict exists $spec alone] && [dict get $spec alone]} {
+            lappend alone [list $key]
+            continue
+        }
+        lappend clusters [dict create keys [list $key] slew [dict get $spec slew] kind [dict get $spec kind] \
+            step [dict get $spec step] interval [dict get $spec interval] \
+            instances [llength [dict get $spec instances]]]
+    }
+    while 1 {
+        set best ""
+        set best_saving 0.0
+        set count [llength $clusters]
+        for {set i 0} {$i < $count} {incr i} {
+            set a [lindex $clusters $i]
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set b [lindex $clusters $j]
+                if {[dict get $a slew] != [dict get $b slew] || [dict get $a kind] ne [dict get $b kind]} {
+                    continue
+                }
+                set step [expr {min([dict get $a step], [dict get $b step])}]
+                set interval [expr {max([dict get $a interval], [dict get $b interval])}]
+                set saving [expr {[deck_cost $a] + [deck_cost $b] - $deck_cost
+                    - $step_cost * ([dict get $a instances] + [dict get $b instances]) * $interval / $step}]
+                if {$saving > $best_saving + 1e-12} {
+                    set best [list $i $j $step $interval]
+                    set best_saving $saving
+                }
+            }
+        }
+        if {$best eq ""} {
+            break
+        }
+        lassign $best i j step interval
+        set a [lindex $clusters $i]
+        set b [lindex $clusters $j]
+        dict set a keys [concat [dict get $a keys] [dict get $b keys]]
+        dict set a step $step
+        dict set a interval $interval
+        dict set a instances [expr {[dict get $a instances] + [dict get $b instances]}]
+        set clusters [lreplace [lreplace $clusters $j $j] $i $i $a]
+    }
+    concat [lmap cluster $clusters {dict get $cluster keys}] $alone
+}
+
+# the estimated seconds of one deck
+proc char::deck_cost {cluster} {
+    variable step_cost
+    variable deck_cost
+    expr {$deck_cost + $step_cost * [dict get $cluster instances] * [dict get $cluster interval] / [dict get $cluster step]}
 }
 
 # one line a deck run in build/char/CELL/CORNER/runs.log
@@ -235,17 +395,23 @@ proc char::characterise {cell corner_name} {
     # side states compared at two grid points, one deck a load, so that each deck's step comes
     # from its own edges; a light load's edges are seldom faster than 15 ps and a heavy load's
     # than 100 ps, and a deck whose edges beat its step runs again. An arc whose supply current
-    # at the lightest load still creeps at the window's end runs its grid over the whole window
+    # at the lightest load still creeps at the window's end runs its grid over the whole window;
+    # the light deck stops soon after its edge and runs the whole window only where its current
+    # there would creep
     set arcs [arcs::plan $description]
     set specs [dict create]
     set arc_number 0
     foreach arc $arcs {
         foreach load $compare_loads side {light heavy} guess {0.015 0.1} {
             dict set specs [list $arc_number $side] [dict create kind transient slew $compare_slew \
-                interval [expr {$window + 1.0}] step [expr {min($compare_slew, $guess) / 5.0}] \
+                interval [expr {$side eq "light" ? $compare_slew / 0.6 + $::setup::compare_stop : $::setup::whole_interval}] \
+                step [expr {min($compare_slew, $guess) / 5.0}] \
                 instances [compare_instances $description $arc [list $load]] \
                 label "[arcs::name $arc] compare $side" \
                 folder [file join $work [arcs::name $arc] compare.$side]]
+            if {$side eq "light"} {
+                dict set specs [list $arc_number $side] creep_check 1
+            }
         }
         incr arc_number
     }
@@ -338,13 +504,15 @@ proc char::characterise {cell corner_name} {
                     # whole window
                     set edges [expr {$settle_time - $compare_slew / 0.6 + $slew / 0.6}]
                     if {[dict get $arc whole]} {
-                        set interval [expr {max($window + 1.0, 1.25 * $edges + 0.5)}]
+                        set interval [expr {max($::setup::whole_interval, 1.25 * $edges + 0.5)}]
                     } else {
-                        set interval [expr {$slew / 0.6 + 3.0 * max($settle_time - $compare_slew / 0.6, 0.0) + 2.0}]
+                        set interval [expr {$slew / 0.6 + $::setup::tail_settles * max($settle_time - $compare_slew / 0.6, 0.0)
+                            + $::setup::tail_pad}]
                     }
                     # at the lightest load an output edge can beat the input ramp itself
                     set ramp_share [expr {$load_index == 0 ? 0.7 : 1.0}]
-                    lappend estimates [list $load_index [expr {min($ramp_share * $slew, $margin * $fast) / 5.0}] $interval]
+                    lappend estimates [list $load_index [expr {min($ramp_share * $slew / 5.0, $margin * $fast / 5.0, $::setup::grid_step)}] \
+                        $interval]
                 }
                 set chosen_groups [cheapest_groups $estimates]
                 dict set groups $name $slew_index $chosen_groups
@@ -367,20 +535,22 @@ proc char::characterise {cell corner_name} {
 
     # pin capacitance in every state of the other inputs, three-state outputs with the driver off;
     # a deck stops at 4 ns and runs again over the whole window where a pin current still flows,
-    # and runs the whole window at once in a cell with an arc that creeps
+    # and runs the whole window at once in a cell with an arc that creeps or where an edge leaves
+    # a three-state output off
     set slew $::setup::capacitance_slew
     set creeping [expr {1 in [lmap arc $plans {dict get $arc creeps}]}]
-    set capacitance_interval [expr {$creeping ? $window + 1.0 : 4.0}]
     foreach pin [concat [dict get $description inputs] [dict keys [dict get $description three_state]]] {
+        set instances [capacitance_instances $description $pin]
+        set off [lmap instance $instances {leaves_off $description $instance}]
         dict set specs [list capacitance $pin] [dict create kind capacitance slew $slew \
-            interval $capacitance_interval carried 1 \
-            step [expr {min($slew, 0.8 * $fastest_output) / 5.0}] instances [capacitance_instances $description $pin] \
+            interval [expr {$creeping || 1 in $off ? $::setup::whole_interval : 4.0}] carried 1 \
+            step [expr {min($slew, 0.8 * $fastest_output) / 5.0}] instances $instances \
             label "$pin capacitance" folder [file join $work capacitance.$pin]]
     }
     set grids [transients $description $corner $netlist $specs]
 
     # energy of input edges that leave every output still
-    set input_energy [input_energy $description $corner $netlist $work]
+    set input_energy [input_energy $description $corner $netlist $work $creeping]
 
     # leakage from an operating point in every input state; a three-state output that is off is
     # held at each rail in turn, since left floating it settles where its stacks leak alike
@@ -499,6 +669,23 @@ proc char::compare_instances {description arc loads} {
     return $instances
 }
 
+# does an edge leave a three-state output off before and after it, or drive an output that is
+# off: the off stack's nodes then drift for far longer than the window, as ns_tinv_1's did
+proc char::leaves_off {description instance} {
+    if {[dict exists $instance drive]} {
+        return 1
+    }
+    set pin [dict get $instance pin]
+    set before [concat [dict get $instance state] [list [list $pin [dict get $instance start]]]]
+    set after [concat [dict get $instance state] [list [list $pin [expr {![dict get $instance start]}]]]]
+    foreach output [dict keys [dict get $description three_state]] {
+        if {![cell::enabled $description $output $before] && ![cell::enabled $description $output $after]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # a rising and a falling instance in each state of the other inputs, partners in leakage
 proc char::capacitance_instances {description pin} {
     set instances {}
@@ -574,53 +761,80 @@ proc char::input_energy_instances {description plan slew_index} {
 
 # the step stays within 50 ps even on slow ramps, because a mux's select inverter still switches
 # inside the cell: a fifth of a 2.5074 ns ramp missed about a tenth of ns_mux2_tg_1's S energy,
-# and 50 ps moved it by 0.02 fJ of 11 fJ against 19 ps
-proc char::input_energy_timing {slew} {
-    decks::timing $slew [expr {$::setup::window + 1.0}] [expr {min($slew / 5.0, $::setup::still_step)}] $::setup::lead
+# and 50 ps moved it by 0.02 fJ of 11 fJ against 19 ps. A deck stops the grid's pad after its
+# ramp, or runs the whole window
+proc char::input_energy_timing {slew {whole 0}} {
+    set interval [expr {$whole ? $::setup::whole_interval : $slew / 0.6 + $::setup::tail_pad}]
+    decks::timing $slew $interval [expr {min($slew / 5.0, $::setup::still_step)}] $::setup::lead
 }
 
 # one deck a slew holds every planned edge, since a deck of several slews runs the slower ones on
-# the fastest one's step
-proc char::input_energy {description corner netlist work} {
+# the fastest one's step; a deck that stopped while a current still flowed runs the whole window,
+# and runs it at once in a cell with an arc that creeps or where an edge leaves a three-state
+# output off, whose floating node still drew 3.8 nA at 10 ns in ns_tinv_1
+proc char::input_energy {description corner netlist work {creeping 0}} {
     set context "[dict get $description name] [dict get $corner name]"
     set plan [input_energy_plan $description]
     if {[llength $plan] == 0} {
         return {}
     }
     set specs [dict create]
-    set jobs [dict create]
     foreach slew $::setup::slews slew_index {0 1 2 3 4 5 6} {
-        set timing [input_energy_timing $slew]
         set instances [input_energy_instances $description $plan $slew_index]
-        set lines {}
-        set names {}
-        foreach instance $instances {
-            lassign [measure::still $corner $instance $timing] more more_names
-            lappend lines {*}$more
-            lappend names {*}$more_names
-        }
-        set label "input energy slew $slew"
-        set folder [file join $work input_energy slew$slew_index]
-        pool::prepare $folder $corner [decks::transient $description $corner $netlist \
-            "[dict get $description name] $label" $instances $timing $lines]
-        dict set jobs $slew_index [list $folder $names]
-        dict set specs $slew_index [dict create label $label slew $slew timing $timing instances $instances folder $folder]
+        set off [lmap instance $instances {leaves_off $description $instance}]
+        dict set specs $slew_index [dict create label "input energy slew $slew" slew $slew \
+            whole [expr {$creeping || 1 in $off}] instances $instances \
+            folder [file join $work input_energy slew$slew_index]]
     }
-
-    set results [pool::run $jobs]
-    set runs {}
-    dict for {slew_index spec} $specs {
-        lassign [dict get $results $slew_index] status values
-        if {$status ne "ok"} {
-            stop $context "[input_energy_point $spec $values]: $values ([dict get $spec folder]/run.log)"
+    set runs [dict create]
+    for {set round 1} {[dict size $specs] > 0} {incr round} {
+        set jobs [dict create]
+        dict for {slew_index spec} $specs {
+            set timing [input_energy_timing [dict get $spec slew] [dict get $spec whole]]
+            dict set specs $slew_index timing $timing
+            set lines {}
+            set names {}
+            foreach instance [dict get $spec instances] {
+                lassign [measure::still $corner $instance $timing] more more_names
+                lappend lines {*}$more
+                lappend names {*}$more_names
+            }
+            pool::prepare [dict get $spec folder] $corner [decks::transient $description $corner $netlist \
+                "[dict get $description name] [dict get $spec label]" [dict get $spec instances] $timing $lines]
+            dict set jobs $slew_index [list [dict get $spec folder] $names]
         }
-        if {[catch {elapsed [file join [dict get $spec folder] run.log]} seconds]} {
-            stop $context "[dict get $spec label]: $seconds"
+        set results [pool::run $jobs]
+        set next [dict create]
+        dict for {slew_index spec} $specs {
+            lassign [dict get $results $slew_index] status values
+            if {$status ne "ok"} {
+                stop $context "[input_energy_point $spec $values]: $values ([dict get $spec folder]/run.log)"
+            }
+            if {[catch {elapsed [file join [dict get $spec folder] run.log]} seconds]} {
+                stop $context "[dict get $spec label]: $seconds"
+            }
+            set loud {}
+            foreach instance [dict get $spec instances] {
+                if {[catch {measure::still_energy $corner $instance [dict get $spec timing] $values} energy]} {
+                    stop $context "[input_energy_point $spec $energy]: $energy ([dict get $spec folder]/run.log)"
+                }
+                if {![dict get $energy quiet]} {
+                    lappend loud [dict get $instance id]
+                }
+            }
+            if {[llength $loud] > 0 && ![dict get $spec whole]} {
+                note $round $spec [dict get $spec timing] "whole window: instances $loud still drawing current"
+                dict set spec whole 1
+                dict set next $slew_index $spec
+                continue
+            }
+            note $round $spec [dict get $spec timing] "done in $seconds s"
+            dict set runs $slew_index [dict create slew [dict get $spec slew] timing [dict get $spec timing] \
+                instances [dict get $spec instances] values $values seconds $seconds]
         }
-        note 1 $spec [dict get $spec timing] "done in $seconds s"
-        lappend runs [dict create slew [dict get $spec slew] timing [dict get $spec timing] \
-            instances [dict get $spec instances] values $values seconds $seconds]
+        set specs $next
     }
+    set runs [lmap slew_index [lsort -integer [dict keys $runs]] {dict get $runs $slew_index}]
     if {[catch {input_energy_tables $description $corner $runs} message]} {
         stop $context "input energy: $message"
     }
@@ -663,7 +877,7 @@ proc char::input_energy_tables {description corner runs} {
             set direction [expr {[dict get $instance start] ? "fall" : "rise"}]
             set point "[dict get $instance pin] $direction ([cell::label [dict get $instance state]]) at slew\
                 [lindex $::setup::slews [dict get $instance slew_index]]"
-            if {[catch {measure::still_energy $corner $instance [dict get $run values]} energy]} {
+            if {[catch {measure::still_energy $corner $instance [dict get $run timing] [dict get $run values]} energy]} {
                 error "$point: $energy"
             }
             if {[llength [dict get $energy moved]] > 0} {

@@ -182,16 +182,18 @@ proc measure::pin_charge {corner instance_name timing values} {
     list $charge [expr {$excess <= max(0.005 * abs($charge), 1e-17)}]
 }
 
-# .meas lines of an input edge that leaves every output still: charge from VDD over the window,
-# the standing current before the edge, and each driven output's level at the end
+# .meas lines of an input edge that leaves every output still: charge from VDD up to the window's
+# end or the deck's stop, the current there, the standing current before the edge, and each driven
+# output's level at the end
 proc measure::still {corner instance timing} {
     set id [dict get $instance id]
     set step [dict get $timing step]
     set time [dict get $timing start]
-    set lines [list ".meas tran e1_$id integ i(vvdd_$id) from=[decks::number $time]n\
-        to=[decks::number [expr {$time + $::setup::window}]]n" \
-        ".meas tran b1_$id find i(vvdd_$id) at=[decks::number [expr {$time - 2 * $step}]]n"]
-    set names [list e1_$id b1_$id]
+    set until [decks::number [tail_time $timing]]n
+    set lines [list ".meas tran e1_$id integ i(vvdd_$id) from=[decks::number $time]n to=$until" \
+        ".meas tran b1_$id find i(vvdd_$id) at=[decks::number [expr {$time - 2 * $step}]]n" \
+        ".meas tran t1_$id find i(vvdd_$id) at=$until"]
+    set names [list e1_$id b1_$id t1_$id]
     set number 1
     foreach {output level} [dict get $instance levels] {
         lappend lines ".meas tran l${number}_$id find v([decks::node $output $id])\
@@ -203,13 +205,16 @@ proc measure::still {corner instance timing} {
 }
 
 # energy of such an edge in fJ: from VDD over the window, less the mean standing current of the
-# start state and of the end state, which is the partner's start; outputs off their level are listed
-proc measure::still_energy {corner instance values} {
+# start state and of the end state, which is the partner's start; outputs off their level are
+# listed. A deck that stops before the window's end carries its last supply current on to it, and
+# is quiet only where that current above the end state's would add at most a hundredth of the
+# charge (or 0.01 fC, a tenth of the grid's floor, as these charges are a few fC)
+proc measure::still_energy {corner instance timing values} {
     set vdd [dict get $corner vdd]
     set id [dict get $instance id]
     set other [dict get $instance partner]
     set window [expr {$::setup::window * 1e-9}]
-    foreach name [list e1_$id b1_$id b1_$other] {
+    foreach name [list e1_$id b1_$id t1_$id b1_$other] {
         if {![dict exists $values $name]} {
             error "no result $name"
         }
@@ -217,8 +222,11 @@ proc measure::still_energy {corner instance values} {
             error "$name is '[dict get $values $name]', not a number"
         }
     }
-    set drawn [expr {-[dict get $values e1_$id] * $vdd}]
+    set rest [expr {($::setup::window - ([tail_time $timing] - [dict get $timing start])) * 1e-9}]
+    set drawn [expr {-([dict get $values e1_$id] + [dict get $values t1_$id] * $rest) * $vdd}]
     set leakage [expr {-([dict get $values b1_$id] + [dict get $values b1_$other]) / 2.0 * $window * $vdd}]
+    set excess [expr {abs([dict get $values t1_$id] - [dict get $values b1_$other]) * $rest}]
+    set quiet [expr {$excess <= max(0.01 * abs(($drawn - $leakage) / $vdd), 1e-17)}]
     set moved {}
     set number 1
     foreach {output level} [dict get $instance levels] {
@@ -232,5 +240,5 @@ proc measure::still_energy {corner instance values} {
         incr number
     }
     dict create supply [expr {$drawn * 1e15}] leakage [expr {$leakage * 1e15}] \
-        internal [expr {($drawn - $leakage) * 1e15}] moved $moved
+        internal [expr {($drawn - $leakage) * 1e15}] moved $moved quiet $quiet
 }

@@ -12,8 +12,26 @@ set setup::window 10.0
 # ns, the largest step of a deck whose edges leave the outputs still
 set setup::still_step 0.05
 
+# ns of a transient over the whole window, which reads its energies and levels two of the largest
+# steps before its stop
+set setup::whole_interval [expr {$setup::window + 2 * $setup::still_step}]
+
+# ns, the largest step of a grid deck: a buffered cell's internal edges stay fast under a heavy load,
+# and against a 2 ps step 33 ps moved ns_mux2_tg_1's delays at 0.108 pF by 5 ps (1.2%) and 18 ps its
+# select arc at 0.0648 pF by 2.9 ps (1.0%), while 20 ps moved the first by 0.5 ps
+set setup::grid_step 0.015
+
 # ns of a transient before its edge, from the operating point
 set setup::lead 0.2
+
+# ns after the compare point's ramp at which a light-load compare deck stops, unless its supply
+# current there would still creep over the window
+set setup::compare_stop 3.0
+
+# a grid deck that need not run the whole window stops this many output settling times after its
+# input ramp, and this many ns later, where the quiet test reads whether its currents have settled
+set setup::tail_settles 2.0
+set setup::tail_pad 1.0
 
 # share of vdd within which an output counts as settled
 set setup::settle_tolerance 0.02

@@ -264,7 +264,7 @@ Every finding is listed once below with the test or run that covers it. A test t
    * - Characterisation past its budget
      - The three central cells took 9.3 min at both corners on two cores, most of the budget for twelve cells; a deck's step was set by its lightest load, and every deck ran the whole 10 ns window.
      - high
-     - Each slew's loads are split into the decks that cost least, each with its own step; an arc that reaches its end state's leakage stops its decks after the edges and carries the last supply and input currents on to the window's end, running again over the whole window where that would move the charge by more than a two-hundredth; compare decks one per load; runs of each cell and corner as separate make targets, so `make -j2 lib` keeps both cores busy.
+     - Each slew's loads are split into the decks that cost least, each with its own step, and decks of one slew then run together where that costs less; an arc that reaches its end state's leakage stops its decks after the edges and carries the last supply and input currents on to the window's end, running again over the whole window where that would move the charge by more than a hundredth; compare decks one per load, the light one stopping soon after its edge unless its current would creep; runs of each cell and corner as separate make targets, so `make -j2 lib` keeps both cores busy.
      - ``make bench`` (reports/bench.md); every delay and slew against the committed library, and signoff's arcs check on the energies.
    * - Input toggles that leave the outputs still cost energy
      - S of both muxes with A0 = A1 and A of ns_tinv_1 with TE_B high cost about 4 fJ per edge in the kit's tables, and the characteriser gave none.
@@ -316,3 +316,28 @@ Every finding is listed once below with the test or run that covers it. A test t
      - low
      - At most four rounds (char::rounds), then the cell stops naming its point.
      - tests/mutants.test (retry-finer-past-limit, retry-longer-past-limit).
+   * - Every small deck pays the model load
+     - Loading the kit's models took 0.21 s of each ngspice run on an idle core, and each instance of the cell 0.024 s more; ns_mux2i_gdi_1 ran 140 decks a corner, most of them a few seconds long.
+     - medium
+     - Decks of one slew and kind run together wherever the cost estimate says one deck costs less than two, on the finer step and the longer interval. The slow corner took 80.3 s against 95.0 s for ns_mux2i_gdi_1 and 79.0 s against 79.5 s for ns_mux2_tg_1 on one core each, since a deck of 40 instances took about as long as its four parts.
+     - tests/char.test (char-pack-join, char-pack-apart, char-pack-apart-reversed, char-pack-interval, char-pack-slew-kind, char-pack-best-first, char-pack-alone, char-shifted).
+   * - A failure inside a joined deck
+     - Read as one run, a joined deck gave only its first missing result, so the heavy compare decks of ns_mux2i_gdi_1 found their three short intervals one at a time, and every other member ran again each time.
+     - medium
+     - Each member is read again from the log for its own results and numbered back from its offset, so only members with a failed result go round; a run that aborted sends every member round alone, where the stop names its own point.
+     - tests/char.test (char-unpack-values, char-unpack-owner, char-unpack-first-owner, char-unpack-both, char-unpack-no-owner, char-unpack-no-log, char-unpack-single, char-unpack-garbled, char-stop-failed_measure).
+   * - Coarse steps against a buffered cell's internal edges
+     - At loads above the lightest the step came from the input ramp or a tenth of the output edge; against a 2 ps step, 33 ps moved ns_mux2_tg_1's A0 delays at 0.174 ns and 0.108 pF by 5 ps (1.2%, typ) and 18 ps its S delay with A0 = 0 and A1 = 1 at 0.0966 ns and 0.0648 pF by 2.9 ps (1.0%), because the second stage and the select inverter switch in tens of ps whatever the load.
+     - medium
+     - A grid deck's step is at most 15 ps (setup::grid_step); every delay then kept within 1% or 1 ps of the library of commit d97836e, whose decks ran every load on the lightest load's step.
+     - tests/char.test (char-grid-step on the saved runs) and the comparison with that library in the closing note of the characteriser budget work.
+   * - An off three-state stack drifts past the window
+     - ns_tinv_1 with TE_B high: after A rose the supply current still read 3.8 nA at 10 ns against 0.041 nA before the edge, so its input-energy and pin-capacitance decks always failed the test at their stop and ran twice.
+     - low
+     - Decks with an edge that leaves a three-state output off, or that drives the off output, run the whole window at once.
+     - tests/char.test (char-leaves-off, char-leaves-off-mux), tests/input_energy.test (input-energy-runs-off).
+   * - Compare and input-energy decks over the whole window
+     - The light compare decks ran 11 ns at a 3 ps step only to judge creep, and the input-energy decks 11 ns at up to a fifth of the slew, though most currents settle within a nanosecond.
+     - low
+     - The light compare deck stops 3 ns after its ramp and runs the whole window where its current there would creep by the creep test; input-energy decks stop 1 ns after the ramp and run the whole window where the current carried on would add more than a hundredth of the charge or 0.01 fC.
+     - tests/mutants.test (creep-whole-window, creep-quiet, creep-unchecked, creep-past-limit), tests/input_energy.test (input-energy-carried, input-energy-quiet-share, input-energy-quiet-floor, input-energy-quiet-whole, input-energy-runs-stop-early, input-energy-runs-loud, input-energy-runs-creeping).

@@ -64,9 +64,11 @@ test char-log-good {every named result is read back} -body {
     pool::read_log $cases/non_numeric.log {leakage_0 leakage_2}
 } -result {ok {leakage_0 9.822074e-11 leakage_2 1.122644e-10}}
 
-# the same logs stop a whole cell, with one line and no fragment
+# the same logs stop a whole cell, with one line and no fragment; the compare decks of A-Z and
+# TE_B-Z run as one deck, so a log that holds A-Z's results alone stops the cell at TE_B-Z's,
+# while A-Z's measure out of interval goes round again with a longer interval
 foreach {name log pattern} {
-    failed_measure failed_measure.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294 load * (TE_B=0): no result *}
+    failed_measure failed_measure.log {char: ns_tinv_1 typ_1p20V_25C: TE_B-Z compare light slew 0.3294 load 0.001 (A=0): no result l1_0 *}
     timestep timestep_too_small.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294*: run aborted: *Timestep too small*}
     non_numeric non_numeric_compare.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294 load 0.001 (TE_B=0): l1_0 is 'nan', not a number *}
     no_such_vector no_such_vector.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294 load 0.001 (TE_B=0): no result d1_0: *no such vector*}
@@ -227,6 +229,121 @@ test char-between-garbled {a figure that is not a number fails} -body {
     char::between 1.0 fast 0.0 1.0 0.5
 } -returnCodes error -result {between: 'fast' is not a number}
 
+
+# decks run together: costs of 0.5 s a deck and 1.5e-4 s an instance step, so that two decks of
+# four instances over 5 ns, one at a 10 ps step, save time together while the other's step is
+# over 3.75 ps
+proc packed {specs} {
+    set saved [list $char::step_cost $char::deck_cost]
+    lassign {1.5e-4 0.5} char::step_cost char::deck_cost
+    set result [char::pack $specs]
+    lassign $saved char::step_cost char::deck_cost
+    return $result
+}
+
+proc spec {slew step {kind transient} {interval 5.0} {count 4}} {
+    dict create slew $slew step $step kind $kind interval $interval \
+        instances [lmap id [lsearch -all [lrepeat $count x] x] {dict create id $id}]
+}
+
+test char-pack-join {decks of one slew and kind that cost less together run as one} -body {
+    packed [dict create a [spec 0.0966 0.01] b [spec 0.0966 0.0038]]
+} -result {{a b}}
+
+test char-pack-apart {a deck whose step would slow the other more than a deck's cost runs on its own} -body {
+    packed [dict create a [spec 0.0966 0.01] b [spec 0.0966 0.0037]]
+} -result {a b}
+
+test char-pack-apart-reversed {the same two in the other order stay apart too} -body {
+    packed [dict create b [spec 0.0966 0.0037] a [spec 0.0966 0.01]]
+} -result {b a}
+
+test char-pack-interval {a deck whose interval would lengthen the other's too much runs on its own, in either order} -body {
+    list [packed [dict create a [spec 0.0966 0.01] b [spec 0.0966 0.01 transient 50.0]]] \
+        [packed [dict create b [spec 0.0966 0.01 transient 50.0] a [spec 0.0966 0.01]]]
+} -result {{a b} {b a}}
+
+test char-pack-slew-kind {decks of another slew or kind never join} -body {
+    packed [dict create a [spec 0.0966 0.01] b [spec 0.174 0.01] c [spec 0.0966 0.01 capacitance]]
+} -result {a b c}
+
+test char-pack-best-first {of three decks the pair that saves most joins first, and the third, which would have joined either alone, then stays apart} -body {
+    packed [dict create a [spec 0.0966 0.0038] b [spec 0.0966 0.01] c [spec 0.0966 0.01]]
+} -result {a {b c}}
+
+test char-pack-alone {a deck marked to run alone does} -body {
+    set b [spec 0.0966 0.01]
+    dict set b alone 1
+    packed [dict create a [spec 0.0966 0.01] b $b c [spec 0.0966 0.01]]
+} -result {{a c} b}
+
+# edges whose off stack drifts past the window
+test char-leaves-off {an edge of A with TE_B high, or one driving Z, leaves ns_tinv_1's output off; A with TE_B low and TE_B itself do not} -body {
+    set description [cell::describe $root/cells/topology.tsv $root/build/lef/ns_tinv_1.lef ns_tinv_1]
+    lmap instance [list {pin A start 0 state {{TE_B 1}}} {pin A start 1 state {{TE_B 1}}} {pin A start 0 state {{TE_B 0}}} \
+        {pin TE_B start 0 state {{A 0}}} {pin TE_B start 1 state {{A 1}}} {drive Z start 0 state {{A 0} {TE_B 1}}}] {
+        char::leaves_off $description $instance
+    }
+} -result {1 1 0 0 0 1}
+
+test char-leaves-off-mux {no edge of a cell without a three-state output leaves one off} -body {
+    set description [cell::describe $root/cells/topology.tsv $root/build/lef/ns_mux2_tg_1.lef ns_mux2_tg_1]
+    char::leaves_off $description {pin S start 0 state {{A0 0} {A1 0}}}
+} -result 0
+
+test char-shifted {a deck's instances and their partners are numbered on from an offset} -body {
+    char::shifted {{id 0 partner 1} {id 1 partner 0} {id 2}} 6
+} -result {{id 6 partner 7} {id 7 partner 6} {id 8}}
+
+# a deck of two members, of 2 and of 12 instances, with one result each, whose failed run is read
+# again from a saved log
+set pack_specs [dict create a [spec 0.0966 0.01 transient 5.0 2] b [spec 0.0966 0.01 transient 5.0 12]]
+proc pack_log {text} {
+    global scratch
+    set folder [file join $scratch unpack]
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel $text
+    close $channel
+    dict create keys {a b} offsets {0 2} names {{d1_0 d1_1} {d1_2 d1_13}} folder $folder
+}
+
+test char-unpack-values {each deck gets its own results, numbered back from its offset} -body {
+    char::unpack $pack_specs [pack_log ""] {ok {d1_0 1 d1_1 2 d1_2 3 d1_13 4}}
+} -result {a {ok {d1_0 1 d1_1 2}} b {ok {d1_0 3 d1_11 4}}}
+
+test char-unpack-owner {a failure goes to its own deck, numbered back, and the other deck keeps its results} -body {
+    char::unpack $pack_specs [pack_log "d1_0 = 1\nd1_1 = 2\nd1_2 = 3\nError: measure  d1_13  trig(TARG) : out of interval"] \
+        {error {no result d1_13: Error: measure  d1_13  trig(TARG) : out of interval}}
+} -result {a {ok {d1_0 1 d1_1 2}} b {error {no result d1_11: Error: measure  d1_11  trig(TARG) : out of interval}}}
+
+test char-unpack-first-owner {a failure of the first deck's instance is its own, and the second deck keeps its results} -body {
+    char::unpack $pack_specs [pack_log "d1_0 = 1\nd1_2 = 3\nd1_13 = 4"] {error {no result d1_1}}
+} -result {a {error {no result d1_1}} b {ok {d1_0 3 d1_11 4}}}
+
+test char-unpack-both {failures in both decks go to each} -body {
+    char::unpack $pack_specs [pack_log "d1_0 = 1\nd1_13 = 4"] {error {no result d1_1}}
+} -result {a {error {no result d1_1}} b {error {no result d1_0}}}
+
+test char-unpack-no-owner {an aborted run gives no deck an outcome, so each runs alone} -body {
+    char::unpack $pack_specs [pack_log "d1_0 = 1\nd1_1 = 2\nd1_2 = 3\nd1_13 = 4\nsimulation(s) aborted"] \
+        {error {run aborted: simulation(s) aborted}}
+} -result {}
+
+test char-unpack-no-log {a run whose log is missing gives no deck an outcome} -body {
+    set pack [pack_log ""]
+    file delete [file join [dict get $pack folder] run.log]
+    char::unpack $pack_specs $pack {error {ngspice failed: crashed}}
+} -result {}
+
+test char-unpack-single {a deck on its own takes any failure as its own} -body {
+    char::unpack $pack_specs [dict create keys b offsets 0 names {{d1_0 d1_11}} folder nowhere] {error {run aborted: Timestep too small}}
+} -result {b {error {run aborted: Timestep too small}}}
+
+test char-unpack-garbled {a result that names no instance fails} -body {
+    char::unpack $pack_specs [pack_log ""] {ok {d1_0 1 total 2}}
+} -returnCodes error -result {unpack: result 'total' names no instance}
+
 test char-slowest-garbled {a delay that is not a number fails} -body {
     char::slowest {{3 0 rise} {A1_0 0.2 A1_1 fast}}
 } -returnCodes error -match glob -result {slowest: delay 'fast'*}
@@ -301,6 +418,29 @@ test char-timing-off-grid {every ramp corner sits at least a fifth of a step off
     }
     expr {$worst >= 0.2}
 } -result 1
+
+# steps of the saved grid decks
+test char-grid-step {every grid deck of the central cells ran at most setup::grid_step and a fifth of its slew} -body {
+    set faults {}
+    foreach cell {ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1} {
+        foreach corner {slow_1p08V_125C typ_1p20V_25C} {
+            set channel [open [file join $root build char $cell $corner results.tcl]]
+            set grids [lindex [read $channel] 0 3]
+            close $channel
+            dict for {key result} $grids {
+                if {[llength $key] != 4} {
+                    continue
+                }
+                set step [dict get [lindex $result 0] step]
+                set slew [lindex $setup::slews [lindex $key 2]]
+                if {$step > $setup::grid_step * 1.0001 || 5 * $step > $slew * 1.0001} {
+                    lappend faults "$cell $corner $key: $step"
+                }
+            }
+        }
+    }
+    set faults
+} -result {}
 
 # pool size
 test char-pool-jobs {NS_JOBS lowers the pool} -body {

@@ -82,8 +82,12 @@ test input-energy-timing {each deck's step is at most a fifth of its slew and at
                 lappend faults "$slew: corner at $time"
             }
         }
-        if {[dict get $timing interval] < $setup::window} {
+        if {[dict get $timing interval] < [dict get $timing ramp] + $setup::tail_pad} {
             lappend faults "$slew: interval [dict get $timing interval]"
+        }
+        set whole [char::input_energy_timing $slew 1]
+        if {[dict get $whole interval] < $setup::whole_interval || [dict get $whole step] != $step} {
+            lappend faults "$slew: whole window [dict get $whole interval] at [dict get $whole step]"
         }
     }
     set faults
@@ -92,9 +96,11 @@ test input-energy-timing {each deck's step is at most a fifth of its slew and at
 # energy of one edge from its results
 set corner [setup::corner $limits typ_1p20V_25C]
 set instance [dict create id 0 partner 1 levels {Y 0}]
+set whole [char::input_energy_timing 0.0966 1]
+set early [char::input_energy_timing 0.0966]
 
 test input-energy-measure {the energy is VDD's charge times vdd, less the mean of both states' standing currents over the window} -body {
-    set energy [measure::still_energy $corner $instance {e1_0 -1e-15 b1_0 -1e-10 b1_1 -3e-10 l1_0 0.0}]
+    set energy [measure::still_energy $corner $instance $whole {e1_0 -1e-15 b1_0 -1e-10 t1_0 -3e-10 b1_1 -3e-10 l1_0 0.0}]
     lmap key {supply leakage internal moved} {
         set value [dict get $energy $key]
         expr {$key eq "moved" ? $value : [format %.6g $value]}
@@ -102,30 +108,68 @@ test input-energy-measure {the energy is VDD's charge times vdd, less the mean o
 } -result {1.2 0.0024 1.1976 {}}
 
 test input-energy-measure-order {the leakage is the same whichever state leaks more} -body {
-    set first [measure::still_energy $corner $instance {e1_0 -1e-15 b1_0 -3e-10 b1_1 -1e-10 l1_0 0.0}]
-    set second [measure::still_energy $corner $instance {e1_0 -1e-15 b1_0 -1e-10 b1_1 -3e-10 l1_0 0.0}]
+    set first [measure::still_energy $corner $instance $whole {e1_0 -1e-15 b1_0 -3e-10 t1_0 -1e-10 b1_1 -1e-10 l1_0 0.0}]
+    set second [measure::still_energy $corner $instance $whole {e1_0 -1e-15 b1_0 -1e-10 t1_0 -3e-10 b1_1 -3e-10 l1_0 0.0}]
     expr {[dict get $first internal] == [dict get $second internal]}
 } -result 1
 
 test input-energy-measure-moved {an output just past the settle tolerance has moved, one just inside has not} -body {
-    list [dict get [measure::still_energy $corner $instance {e1_0 0 b1_0 0 b1_1 0 l1_0 0.0241}] moved] \
-        [dict get [measure::still_energy $corner $instance {e1_0 0 b1_0 0 b1_1 0 l1_0 0.0239}] moved]
+    list [dict get [measure::still_energy $corner $instance $whole {e1_0 0 b1_0 0 t1_0 0 b1_1 0 l1_0 0.0241}] moved] \
+        [dict get [measure::still_energy $corner $instance $whole {e1_0 0 b1_0 0 t1_0 0 b1_1 0 l1_0 0.0239}] moved]
 } -result {Y {}}
 
 test input-energy-measure-missing {a missing partner current fails} -body {
-    measure::still_energy $corner $instance {e1_0 -1e-15 b1_0 -1e-10 l1_0 0.0}
+    measure::still_energy $corner $instance $whole {e1_0 -1e-15 b1_0 -1e-10 t1_0 -1e-10 l1_0 0.0}
 } -returnCodes error -result {no result b1_1}
 
 test input-energy-measure-garbled {a charge that is not a number fails} -body {
-    measure::still_energy $corner $instance {e1_0 nan b1_0 -1e-10 b1_1 -1e-10 l1_0 0.0}
+    measure::still_energy $corner $instance $whole {e1_0 nan b1_0 -1e-10 t1_0 -1e-10 b1_1 -1e-10 l1_0 0.0}
 } -returnCodes error -result {e1_0 is 'nan', not a number}
 
 test input-energy-measure-no-level {a missing output level fails} -body {
-    measure::still_energy $corner $instance {e1_0 -1e-15 b1_0 -1e-10 b1_1 -1e-10}
+    measure::still_energy $corner $instance $whole {e1_0 -1e-15 b1_0 -1e-10 t1_0 -1e-10 b1_1 -1e-10}
 } -returnCodes error -result {no result l1_0}
+
+# a deck that stops at 2.2 ns, its energies read at 2.18 ns and carried on 8.02 ns
+set short [dict create start 0.2 stop 2.2 step 0.01 ramp 0.161 interval 2.0]
+
+test input-energy-carried {the last supply current is carried on to the window's end} -body {
+    set energy [measure::still_energy $corner $instance $short {e1_0 -1e-15 b1_0 -1e-10 t1_0 -2e-10 b1_1 -1e-10 l1_0 0.0}]
+    lmap key {supply leakage internal quiet} {format %.6g [dict get $energy $key]}
+} -result {1.20192 0.0012 1.20072 1}
+
+proc quiet {e1 t1 b1} {
+    global corner instance short
+    dict get [measure::still_energy $corner $instance $short [list e1_0 $e1 b1_0 $b1 t1_0 $t1 b1_1 $b1 l1_0 0.0]] quiet
+}
+
+test input-energy-quiet-share {a current that would add just under a hundredth of the charge is quiet, just over is not, above or below the end state's} -body {
+    list [quiet -1e-14 -12.4e-9 0] [quiet -1e-14 -12.8e-9 0] [quiet -1e-14 -1.24e-9 -11.64e-9] [quiet -1e-14 -2.1e-10 -13e-9]
+} -result {1 0 1 0}
+
+test input-energy-quiet-floor {a charge under 1 fC is held to 0.01 fC: just under is quiet, just over is not} -body {
+    list [quiet 0 -1.24e-9 0] [quiet 0 -1.25e-9 0] [quiet 0 1.24e-9 0] [quiet 0 1.25e-9 0]
+} -result {1 0 1 0}
+
+test input-energy-quiet-whole {a deck over the whole window carries nothing and is quiet whatever its last current} -body {
+    set energy [measure::still_energy $corner $instance $whole {e1_0 -1e-15 b1_0 -1e-10 t1_0 -1e-6 b1_1 -1e-10 l1_0 0.0}]
+    lmap key {supply leakage internal quiet} {format %.6g [dict get $energy $key]}
+} -result {1.2 0.0012 1.1988 1}
+
+# the outcomes that char::note wrote to runs.log
+proc notes {name} {
+    set channel [open [file join $::scratch $name runs.log]]
+    set notes [lmap line [split [string trim [read $channel]] \n] {lindex [split $line \t] end}]
+    close $channel
+    lsort -unique $notes
+}
 
 # whole runs, with ngspice standing in as a copy of a saved log
 proc saved_runs {cell log} {
+    saved_runs_of [describe $cell] $log
+}
+
+proc saved_runs_of {description log {creeping 0}} {
     global root cases scratch
     set work [file join $scratch [file rootname $log]]
     file delete -force $work
@@ -134,8 +178,8 @@ proc saved_runs {cell log} {
     set saved [array get ::env]
     set ::env(NS_SAVED_LOG) $cases/$log
     set ::env(PATH) $cases/bin:$::env(PATH)
-    set status [catch {char::input_energy [describe $cell] [setup::corner $::limits typ_1p20V_25C] \
-        $root/build/extracted/$cell.spice $work} result]
+    set status [catch {char::input_energy $description [setup::corner $::limits typ_1p20V_25C] \
+        $root/build/extracted/ns_tinv_1.spice $work $creeping} result]
     foreach key [array names ::env] {
         if {![dict exists $saved $key]} {
             unset ::env($key)
@@ -171,6 +215,26 @@ test input-energy-runs {a good log gives one run a slew, with its seconds, and a
     list $status [lmap run $runs {dict get $run slew}] [lmap run $runs {dict get $run seconds}] [dict keys $tables] \
         [lmap energy [dict get $tables {A {{TE_B 1}}} rise] {format %.4f [dict get $energy internal]}]
 } -result {0 {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} {1.070 1.070 1.070 1.070 1.070 1.070 1.070} {{A {{TE_B 1}}}} {-0.6947 -0.6947 -0.6947 -0.6947 -0.6947 -0.6947 -0.6947}}
+
+test input-energy-runs-stop-early {a quiet deck stops the grid's pad after its ramp} -body {
+    lassign [saved_runs_of [made_up {A B} {Y A&B}] input_energy_and.log] status runs
+    list $status [lmap run $runs {expr {[dict get $run timing interval] < $setup::window}}]
+} -result {0 {1 1 1 1 1 1 1}}
+
+test input-energy-runs-loud {a deck whose current still flows at its stop runs again over the whole window} -body {
+    lassign [saved_runs_of [made_up {A B} {Y A&B}] input_energy_and_loud.log] status runs
+    list $status [lmap run $runs {expr {[dict get $run timing interval] >= $setup::whole_interval}}] [notes input_energy_and_loud]
+} -result {0 {1 1 1 1 1 1 1} {{done in 0.310 s} {whole window: instances 2 still drawing current}}}
+
+test input-energy-runs-creeping {a cell with an arc that creeps runs the whole window at once} -body {
+    lassign [saved_runs_of [made_up {A B} {Y A&B}] input_energy_and.log 1] status runs
+    list $status [lmap run $runs {expr {[dict get $run timing interval] >= $setup::whole_interval}}] [notes input_energy_and]
+} -result {0 {1 1 1 1 1 1 1} {{done in 0.310 s}}}
+
+test input-energy-runs-off {an edge that leaves a three-state output off runs the whole window at once} -body {
+    lassign [saved_runs ns_tinv_1 input_energy_good.log] status runs
+    list $status [lmap run $runs {expr {[dict get $run timing interval] >= $setup::whole_interval}}] [notes input_energy_good]
+} -result {0 {1 1 1 1 1 1 1} {{done in 1.070 s}}}
 
 test input-energy-runs-short {a slew without its run fails, naming pin, state and slew} -body {
     lassign [saved_runs ns_tinv_1 input_energy_good.log] status runs

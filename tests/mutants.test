@@ -31,17 +31,19 @@ proc retry_specs {name} {
 
 # stand-ins for the job pool, so that no ngspice runs: round N reports both output edges as
 # lengths in maximum steps of its own deck (edges), and Z of instance 0 at a share of vdd (levels);
-# the last entry of each list holds for any later round
-proc stub_pool {edges levels} {
-    set ::stub [dict create runs 0 steps {} edges $edges levels $levels]
+# the last entry of each list holds for any later round; tails gives the supply current at the
+# end of each round's deck
+proc stub_pool {edges levels {tails {-1e-10}}} {
+    set ::stub [dict create runs 0 steps {} edges $edges levels $levels tails $tails]
     rename pool::prepare ::saved_prepare
     rename pool::run ::saved_run
 
     proc pool::prepare {folder corner deck} {
-        if {![regexp -line {^\.tran \S+ \S+ 0 (\S+)n$} $deck -> step]} {
+        if {![regexp -line {^\.tran \S+ (\S+)n 0 (\S+)n$} $deck -> stop step]} {
             error "stub: no maximum step in the deck"
         }
         dict lappend ::stub steps $step
+        dict lappend ::stub stops $stop
     }
 
     # a result that the stub does not know reads 0, so that new measures leave these tests alone
@@ -61,7 +63,8 @@ proc stub_pool {edges levels} {
                     s1_* {set value $edge}
                     d1_* {set value 5e-11}
                     w1_* {set value 3e-9}
-                    b1_* - t1_* {set value -1e-10}
+                    b1_* {set value -1e-10}
+                    t1_* {set value [round_entry [dict get $::stub tails] $round]}
                     qb1_* - ib1_* {set value -2.0}
                     default {set value 0.0}
                 }
@@ -253,5 +256,54 @@ test point-leakage {a failed leakage result names its own input state} -body {
         [dict create id 1 state {{A 0} {TE_B 1}}] [dict create id 2 state {{A 1} {TE_B 0}}]]]
     char::point $leakage "leakage_2 is 'nan', not a number"
 } -result { slew - (A=1 TE_B=0)}
+
+
+# a light compare deck that stops soon after its edge
+proc creep_specs {name check} {
+    set specs [retry_specs $name]
+    dict set specs grid interval 3.0
+    if {$check} {
+        dict set specs grid creep_check 1
+    }
+    return $specs
+}
+
+test creep-whole-window {a compare deck whose supply current would still creep at its stop runs again over the whole window} -setup {
+    stub_pool {6.0} {1.0} {-1e-6 -1e-10}
+} -body {
+    set status [catch {char::transients $tinv $typical netlist.spice [creep_specs creep 1]} done]
+    list $status [dict get $::stub runs] [lmap stop [dict get $::stub stops] {expr {$stop >= $setup::whole_interval}}] \
+        [noted_rounds] [expr {[dict get $done grid] ne ""}]
+} -cleanup {
+    restore_pool
+} -result {0 2 {0 1} {1 2} 1}
+
+test creep-quiet {a compare deck whose current at its stop is the end state's finishes there} -setup {
+    stub_pool {6.0} {1.0} {-1e-10}
+} -body {
+    set status [catch {char::transients $tinv $typical netlist.spice [creep_specs quiet 1]} done]
+    list $status [dict get $::stub runs] [lmap stop [dict get $::stub stops] {expr {$stop >= $setup::whole_interval}}]
+} -cleanup {
+    restore_pool
+} -result {0 1 0}
+
+test creep-unchecked {a grid deck is not judged for creep, only for the quiet test where it carries its current} -setup {
+    stub_pool {6.0} {1.0} {-1e-6 -1e-10}
+} -body {
+    set status [catch {char::transients $tinv $typical netlist.spice [creep_specs unchecked 0]} done]
+    list $status [dict get $::stub runs]
+} -cleanup {
+    restore_pool
+} -result {0 1}
+
+test creep-past-limit {a deck that first creeps on the last allowed round, after finer steps, stops the cell, naming its point} -setup {
+    stub_pool {4.0 4.0 4.0 6.0} {1.0} {-1e-10 -1e-10 -1e-10 -1e-6}
+} -body {
+    set specs [creep_specs limit 1]
+    set status [catch {char::transients $tinv $typical netlist.spice $specs} message]
+    list $status [dict get $::stub runs] [string match "*A-Z TE_B=0 slew 0.3294 load 0.001 (TE_B=0): supply current still creeping*" $message]
+} -cleanup {
+    restore_pool
+} -result [list 1 $char::rounds 1]
 
 cleanupTests

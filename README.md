@@ -30,9 +30,11 @@ The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts i
 
 The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with 0.001 pF and 0.3 pF, one deck for each load, and only the states that are slowest in delay or in slew at one of the two points are run over the grid. A state within a thousandth (or 0.1 ps) of the first is a tie, since a pin that the arc isolates gives the same figures to the fifth digit (A1 of ns_mux2_tg_1 while S selects A0). Each table entry takes its delay and energies from the chosen state with the slowest delay and its slew from the slowest slew of the chosen states, because the other state's edge can be the slower one at light loads. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. ns_tinv_1 has three_state_enable and three_state_disable arcs from TE_B. The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled.
 
-Each deck's maximum step is at most a fifth of its fastest edge, input or output. The loads of each slew are split into the decks that cost least, since a deck's time is about its instances times its steps plus a fixed 0.5 s, and the step of each comes from its own fastest edge, estimated on a straight line in load between the compare points (half of that below the compare slew, and above it all of it at the lightest load and half of it at the others, whose coarser steps moved delays by 1.4% at a fifth). Every transient runs with `.option method=gear`, because the trapezoidal rule left the supply current ringing at tens of nA long after the edges (ns_mux2_tg_1's select arc read 12.8 nA above its end state's leakage at 10 ns), which the tests below took for a current still flowing. A deck whose edges are faster than that runs again with a finer step, and one whose outputs have not settled within 2% of vdd runs again with a longer transient. The compare decks run the whole window. An arc creeps where the supply current above its end state's leakage at the window's end, at the lightest load, would add more than a two-hundredth of the charge (or 0.02 fC) over a window. An arc that does not creep stops each grid deck at the input ramp plus three times the output's estimated settling time after it plus 2 ns, and carries the last supply and input currents on to the window's end; the deck runs again over the whole window where that current, so carried on, would add more than a hundredth of the charge (or 0.1 fC). Pin capacitance decks stop at 4 ns on the same terms, unless an arc of the cell creeps. The GDI mux, whose node creeps, and the enable arcs of ns_tinv_1, whose end state has no partner edge to give its leakage, run the whole window. The decks of input edges that leave the outputs still run the whole window with a step of at most 50 ps.
+Each deck's maximum step is at most a fifth of its fastest edge, input or output, and at most 15 ps in a grid deck, because the internal edges of a buffered cell stay fast under a heavy load. Against a 2 ps step, 33 ps moved ns_mux2_tg_1's delays at 0.174 ns and 0.108 pF by 5 ps (1.2%), and 18 ps moved its select arc at 0.0648 pF by 2.9 ps (1.0%). The loads of each slew are split into the decks that cost least, and the step of each comes from its own fastest edge, estimated on a straight line in load between the compare points (half of that below the compare slew, and above it all of it at the lightest load and half of it at the others, whose coarser steps moved delays by 1.4% at a fifth). A deck's time is estimated as 0.15 ms for each instance and step plus 0.5 s for the deck (loading the models took 0.21 s on an idle core, and each instance of the cell 0.024 s more). Decks of one slew and kind then run together wherever one deck costs less than two by the same estimate, on the finer step and the longer interval of the two. Each member's results are read back under its own instance numbers, so a member whose result failed goes round again while the others keep theirs, and a run that aborted sends every member round again alone. Every transient runs with `.option method=gear`, because the trapezoidal rule left the supply current ringing at tens of nA long after the edges (ns_mux2_tg_1's select arc read 12.8 nA above its end state's leakage at 10 ns), which the tests below took for a current still flowing. A deck whose edges are faster than its step runs again with a finer step, and one whose outputs have not settled within 2% of vdd runs again with a longer transient, at most four times in all.
 
-Against the libraries that whole-window decks with every load on the lightest load's step and the trapezoidal rule gave before (the lib/ of commit d97836e), the libraries of this method kept every delay within 1% or 1 ps at both corners but two, which gear moved just past it: S of ns_mux2_tg_1 falling with A0 = 0 and A1 = 1 at 0.0966 ns and 0.0648 pF (+1.04%, typ) and S of ns_mux2i_gdi_1 falling in the same state at 1.263 ns and 0.108 pF (-1.01%, slow). The slews that moved by more than 1% all rose (up to 5.8%, on A1 of ns_mux2i_gdi_1), as the slowest-state rule makes them, and the internal energies kept within 6.4%.
+An arc creeps where the supply current above its end state's leakage at the window's end, at the lightest load, would add more than a two-hundredth of the charge (or 0.02 fC) over a window. The light compare deck stops 3 ns after its ramp and runs the whole window only where its current there would creep by that test, and the heavy one runs the whole window. An arc that does not creep stops each grid deck at the input ramp plus twice the output's estimated settling time after it plus 1 ns, and carries the last supply and input currents on to the window's end. The deck runs again over the whole window where that current, so carried on, would add more than a hundredth of the charge (or 0.1 fC). Pin capacitance decks stop at 4 ns on the same terms, and the decks of input edges that leave the outputs still stop 1 ns after their ramp, held to a hundredth of the charge or 0.01 fC, with a step of at most 50 ps. The GDI mux, whose node creeps, and the enable arcs of ns_tinv_1, whose end state has no partner edge to give its leakage, run the whole window. So do the pin capacitance and input-energy decks of a cell with an arc that creeps, and those of an edge that leaves a three-state output off, because the off stack of ns_tinv_1 still drew 3.8 nA at 10 ns after A rose with TE_B high. A whole-window transient stops 0.1 ns after the window, two of the largest steps past the point where its energies are read.
+
+Against the libraries that whole-window decks with every load on the lightest load's step and the trapezoidal rule gave before (the lib/ of commit d97836e), the libraries of this method keep every delay within 1% or 1 ps at both corners; the largest move is 1.9% on the 25 ps disable delay of ns_tinv_1 at slow_1p08V_125C (0.5 ps). The slews that moved by more than 1% all rose (up to 5.2%, on A1 of ns_mux2i_gdi_1), as the slowest-state rule makes them, and the internal energies kept within 4%, apart from entries under 0.02 fJ.
 
 | figure | definition |
 |---|---|
