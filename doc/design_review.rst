@@ -341,3 +341,43 @@ Every finding is listed once below with the test or run that covers it. A test t
      - low
      - The light compare deck stops 3 ns after its ramp and runs the whole window where its current there would creep by the creep test; input-energy decks stop 1 ns after the ramp and run the whole window where the current carried on would add more than a hundredth of the charge or 0.01 fC.
      - tests/mutants.test (creep-whole-window, creep-quiet, creep-unchecked, creep-past-limit), tests/input_energy.test (input-energy-carried, input-energy-quiet-share, input-energy-quiet-floor, input-energy-quiet-whole, input-energy-runs-stop-early, input-energy-runs-loud, input-energy-runs-creeping).
+   * - Enable arcs from the off state's operating point (fresh review of joined decks and early stops, both reviewers)
+     - The reviewers' own decks started Z of ns_tinv_1 at its off-state operating point (1.0705 V with A = 0 and 0.835 V with A = 1 at slow_1p08V_125C), where TE_B falling could not give a rising delay and the falling one read 41% fast at 0.3 pF.
+     - high
+     - None needed in the characteriser: every enable instance sets ``.ic`` on Z at the rail opposite the one it drives, which holds Z through the operating point. The plan had not said so, and the README now does.
+     - tests/char.test (char-enable-start).
+   * - Early stop judged against the charge, not the internal energy
+     - ns_tinv_1, A falling, 0.3294 ns, 0.108 pF: a stop at half the rule's time passed the test with 1.19 fC carried too much (0.99% of 120 fC), 1.3 fJ on an internal energy of 3.7 fJ. At the rule's own stop the carried error was 0.0001 fC.
+     - medium
+     - None yet. The current carried on is the last one, which overstates a decaying tail, so the error raises the energy; a bound on the internal energy needs a floor for the entries near zero and is left to the datasheet work.
+     - Not covered by a test yet.
+   * - The join estimate against counted timepoints
+     - A four-instance deck of ns_mux2_tg_1 over 5 ns at 15 ps took 694 accepted timepoints, not 333, and a deck that stops at 4 ns joined to a whole-window one can cost more than the two apart.
+     - medium
+     - None yet beyond the measured effect (15% off ns_mux2i_gdi_1, none on ns_mux2_tg_1); calibrating the estimate on counted timepoints goes with the library budget.
+     - ``make bench`` (reports/bench.md).
+   * - Joined members and their retries
+     - A member runs on the finer step of its partner, so its figures move with the partner (1.6 ps on a 694 ps select delay between 15 ps and 5 ps), and a renumbering fault could read another member's result.
+     - medium
+     - Results are matched by exact name and instance number and numbered back from each member's offset; a failed member keeps its own round count, and a run that aborted sends each member alone once, where a second abort stops the cell naming its point. The partner's finer step keeps every delay within the 1% or 1 ps of the comparison.
+     - tests/char.test (char-unpack-*, char-stop-timestep).
+   * - A stop past the window's end
+     - ns_mux2_tg_1, slow, 2.5074 ns, 0.3 pF: the rule's stop can land after the window's end.
+     - medium
+     - None needed: energies are read at the window's end, or two steps before a sooner stop, and the interval carried on is never negative.
+     - tests/char.test (char-tail-past-window).
+   * - The 15 ps cap on a single-stage cell
+     - ns_mux2i_gdi_1, A0 falling, slow, 0.3294 ns, 0.3 pF: a 100 ps step moved the delay by 0.27% and took half the time of 15 ps.
+     - low
+     - None yet: no view tells a single-stage cell from a buffered one, so the cap holds for every cell.
+     - ``make bench``.
+   * - Disable energy with Z held at half vdd
+     - Held at vdd/2 with the driver on, Z draws 49.8 uA before TE_B rises, which a disable energy from that deck would bill.
+     - medium
+     - None needed: the held deck gives the disable delay only, and the enable arcs' energies come from the loaded decks.
+     - signoff's arcs check on ns_tinv_1's energies.
+   * - Edges that the step re-check might pass
+     - A 35.9 ps light-load edge on a 15 ps step, or a compare deck's edge near five steps.
+     - medium
+     - None needed: a deck reruns finer wherever its fastest measured edge is under five of its steps, compare decks included.
+     - tests/mutants.test (retry-finer-five-steps, retry-finer-just-under-five, retry-finer-past-limit).

@@ -419,6 +419,31 @@ test char-timing-off-grid {every ramp corner sits at least a fifth of a step off
     expr {$worst >= 0.2}
 } -result 1
 
+# where energies are read
+test char-tail-past-window {a deck that stops past the window reads its energies at the window's end, and one that stops sooner two steps before its stop} -body {
+    lmap stop {10.9 10.22 10.2 4.2} {format %.6g [measure::tail_time [list start 0.2 stop $stop step 0.01]]}
+} -result {10.2 10.2 10.18 4.18}
+
+# an enable edge starts its output at the other rail
+test char-enable-start {the enable deck of ns_tinv_1 holds Z at the rail opposite the one it drives, through the operating point} -body {
+    set description [cell::describe $root/cells/topology.tsv $root/build/lef/ns_tinv_1.lef ns_tinv_1]
+    set corner [setup::corner $limits slow_1p08V_125C]
+    foreach arc [arcs::plan $description] {
+        if {[dict get $arc type] eq "three_state"} {
+            set enable $arc
+        }
+    }
+    set lines {}
+    foreach state [dict get $enable states] index {0 1} {
+        set instances [arcs::instances $description $enable $state $index {0.001} 0 1e-6]
+        set deck [decks::transient $description $corner netlist.spice title [lrange $instances 0 0] \
+            [decks::timing 0.0966 4.0 0.005] {}]
+        lappend lines [list [cell::label $state] [lindex [dict get $enable drives] $index] \
+            [regexp -inline -line {^\.ic v\(z_0\)=\S+} $deck]]
+    }
+    set lines
+} -result {{A=0 1 {{.ic v(z_0)=0.0}}} {A=1 0 {{.ic v(z_0)=1.08}}}}
+
 # steps of the saved grid decks
 test char-grid-step {every grid deck of the central cells ran at most setup::grid_step and a fifth of its slew} -body {
     set faults {}

@@ -28,7 +28,7 @@ The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts i
 
 `make lib` characterises ns_mux2i_gdi_1, ns_mux2_tg_1 and ns_tinv_1 at typ_1p20V_25C and slow_1p08V_125C (the corners of signoff/nest_slice.limits.toml) on the netlists that `signoff extract` writes, and merges the fragments build/lib/CELL.CORNER.lib into build/lib/ns_typ_1p20V_25C.lib and build/lib/ns_slow_1p08V_125C.lib. The characteriser is Tcl (char/char.tcl) driving ngspice. Each run has its own folder under build/char/CELL/CORNER/ with a .spiceinit that sets one thread and loads the kit's OSDI models by absolute path, so HOME and PDK are never read. At most `nproc` runs go at once, fewer when NS_JOBS is set.
 
-The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with 0.001 pF and 0.3 pF, one deck for each load, and only the states that are slowest in delay or in slew at one of the two points are run over the grid. A state within a thousandth (or 0.1 ps) of the first is a tie, since a pin that the arc isolates gives the same figures to the fifth digit (A1 of ns_mux2_tg_1 while S selects A0). Each table entry takes its delay and energies from the chosen state with the slowest delay and its slew from the slowest slew of the chosen states, because the other state's edge can be the slower one at light loads. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. ns_tinv_1 has three_state_enable and three_state_disable arcs from TE_B. The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled.
+The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with 0.001 pF and 0.3 pF, one deck for each load, and only the states that are slowest in delay or in slew at one of the two points are run over the grid. A state within a thousandth (or 0.1 ps) of the first is a tie, since a pin that the arc isolates gives the same figures to the fifth digit (A1 of ns_mux2_tg_1 while S selects A0). Each table entry takes its delay and energies from the chosen state with the slowest delay and its slew from the slowest slew of the chosen states, because the other state's edge can be the slower one at light loads. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. ns_tinv_1 has three_state_enable and three_state_disable arcs from TE_B. An enable edge starts with Z held at the rail opposite the one it drives through the operating point (`.ic`), because the off state leaves Z floating wherever its stacks leak it (0.835 V with A = 1 at slow_1p08V_125C). The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled.
 
 Each deck's maximum step is at most a fifth of its fastest edge, input or output, and at most 15 ps in a grid deck, because the internal edges of a buffered cell stay fast under a heavy load. Against a 2 ps step, 33 ps moved ns_mux2_tg_1's delays at 0.174 ns and 0.108 pF by 5 ps (1.2%), and 18 ps moved its select arc at 0.0648 pF by 2.9 ps (1.0%). The loads of each slew are split into the decks that cost least, and the step of each comes from its own fastest edge, estimated on a straight line in load between the compare points (half of that below the compare slew, and above it all of it at the lightest load and half of it at the others, whose coarser steps moved delays by 1.4% at a fifth). A deck's time is estimated as 0.15 ms for each instance and step plus 0.5 s for the deck (loading the models took 0.21 s on an idle core, and each instance of the cell 0.024 s more). Decks of one slew and kind then run together wherever one deck costs less than two by the same estimate, on the finer step and the longer interval of the two. Each member's results are read back under its own instance numbers, so a member whose result failed goes round again while the others keep theirs, and a run that aborted sends every member round again alone. Every transient runs with `.option method=gear`, because the trapezoidal rule left the supply current ringing at tens of nA long after the edges (ns_mux2_tg_1's select arc read 12.8 nA above its end state's leakage at 10 ns), which the tests below took for a current still flowing. A deck whose edges are faster than its step runs again with a finer step, and one whose outputs have not settled within 2% of vdd runs again with a longer transient, at most four times in all.
 
@@ -98,12 +98,12 @@ ns_demo is a four-bit datapath in which kit flip-flops drive the select of every
 | project cells, copies under the stripes | 80 ns_mux2i_gdi_1, 120 ns_mux2_tg_1, 80 ns_tinv_1, 64 ns_tap_1 (half under each net) |
 | kit cells | 167 (29 sg13g2_dfrbpq_1), 2854.05 um2, and fill |
 | clock period | 2.0 ns |
-| worst setup slack | 0.915 ns (the copies' chains are not timed) |
-| worst hold slack | 0.284 ns |
-| `make demo` under `taskset -c 0,1` | 5 min 50 s (350 s, at commit 1a5a3d6), against the 6 min budget |
+| worst setup slack | 0.928 ns (the copies' chains are not timed) |
+| worst hold slack | 0.287 ns |
+| `make demo` under `taskset -c 0,1` | 3 min 35 s (214.9 s, in `make bench` at commit 260aff2), against the 6 min budget |
 
 These figures come from reports/demo_timing.md as written by `make demo` for this commit. The block is not signed off as a block; its timing is for information.
 
 ## Bench
 
-`make bench` deletes build/ and times CI's steps from a clean build under `taskset -c 0,1` with NS_JOBS=2: `make cells`, `make extract`, the characterisation with the merge and the Verilog as `make -j2 lib verilog` with NS_JOBS=1 (two runs at once with one ngspice each, so neither core waits at the end of a run), `make demo`, the project's tests and `make signoff`. It prints each step's time and writes reports/bench.md with the date and commit of the run, the time of each step against the specification's budget, and each cell's characterisation time, area and max_capacitance. The budgets are measured there and never asserted in tests.
+`make bench` deletes build/ and times CI's steps from a clean build under `taskset -c 0,1` with NS_JOBS=2: `make cells`, `make extract`, the characterisation with the merge and the Verilog as `make -j2 lib verilog` with NS_JOBS=1 (two runs at once with one ngspice each, so neither core waits at the end of a run), `make demo`, the project's tests and `make signoff`. It prints each step's time and writes reports/bench.md with the date and commit of the run, the time of each step against the specification's budget, and each cell's characterisation time, area and max_capacitance. The budgets are measured there and never asserted in tests. The run at commit 260aff2 characterised the three central cells at both corners in 3.5 min (211.2 s), against 4.3 min (256.9 s) at commit 030598c and 9.3 min before the load groups; three trial runs of the same code on two cores in the hour before took 197 s to 218 s.

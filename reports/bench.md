@@ -2,17 +2,17 @@
 
 # Bench of CI's steps
 
-Run on 2026-12-21 01:38 UTC at commit 030598c, from a clean build under `taskset -c 0,1` with NS_JOBS=2, and the characterisation as `make -j2 lib verilog` with NS_JOBS=1.
+Run on 2026-12-21 03:39 UTC at commit 260aff2, from a clean build under `taskset -c 0,1` with NS_JOBS=2, and the characterisation as `make -j2 lib verilog` with NS_JOBS=1.
 
 | step | minutes | budget (minutes) |
 |---|---|---|
-| install check and `make cells` | 0.0 | 3 |
+| install check and `make cells` | 0.1 | 3 |
 | signoff extract of every cell | 0.1 | 1 |
-| characterisation at both corners, merge and Verilog | 4.3 | 15 |
-| ns_demo (OpenROAD-flow-scripts) | 3.7 | 6 |
-| signoff run, faults included | 3.6 | 25 |
-| project tests | 0.8 | 3 |
-| total | 12.6 | 53, within CI's 60 |
+| characterisation at both corners, merge and Verilog | 3.5 | 15 |
+| ns_demo (OpenROAD-flow-scripts) | 3.6 | 6 |
+| signoff run, faults included | 2.6 | 25 |
+| project tests | 0.6 | 3 |
+| total | 10.5 | 53, within CI's 60 |
 
 ## Characterisation by cell
 
@@ -20,12 +20,12 @@ Each run's own seconds on one core; two runs go at once, so they add up to about
 
 | cell | slow_1p08V_125C (s) | typ_1p20V_25C (s) | area (um2) | max_capacitance (pF) |
 |---|---|---|---|---|
-| ns_mux2i_gdi_1 | 96.3 | 91.2 | 9.072 | 0.029729 |
-| ns_mux2_tg_1 | 107.6 | 113.2 | 18.144 | 0.3 |
-| ns_tinv_1 | 52.3 | 51.4 | 9.072 | 0.1744 |
+| ns_mux2i_gdi_1 | 99.3 | 83.9 | 9.072 | 0.029728 |
+| ns_mux2_tg_1 | 71.0 | 74.3 | 18.144 | 0.3 |
+| ns_tinv_1 | 40.5 | 33.2 | 9.072 | 0.17446 |
 
 ## Outcome
 
-Tests: 477 passed, 0 failed
+Tests: 516 passed, 0 failed
 
-signoff: SIGNOFF OPEN nest_slice (not signed off): 11 passed; open: arcs, spec, goals; not applicable: lock
+signoff: SIGNOFF OPEN nest_slice (not signed off): 12 passed; open: arcs, spec, goals

@@ -1,14 +1,14 @@
 # ns_demo timing at typ_1p20V_25C
 
-Written by demo/flow/timing.tcl in `make demo` at commit 67add9d with uncommitted changes, from build/demo/6_final.odb with the flow's own constraints and parasitics (6_final.sdc, 6_final.spef), the platform's typical Liberty and build/lib/ns_typ_1p20V_25C.lib. The figures are for information and are not a sign-off of the block.
+Written by demo/flow/timing.tcl in `make demo` at commit 260aff2 with uncommitted changes, from build/demo/6_final.odb with the flow's own constraints and parasitics (6_final.sdc, 6_final.spef), the platform's typical Liberty and build/lib/ns_typ_1p20V_25C.lib. The figures are for information and are not a sign-off of the block.
 
 | figure | value |
 |---|---|
 | die | 240.00 um by 240.00 um |
 | core | 17.76 um to 222.24 um, 18.90 um to 219.24 um |
 | clock period | 2.000 ns |
-| worst setup slack | 0.915 ns |
-| worst hold slack | 0.284 ns |
+| worst setup slack | 0.928 ns |
+| worst hold slack | 0.287 ns |
 | total negative setup slack | 0.000 ns |
 
 | cell | instances | area (um2) |
@@ -31,8 +31,8 @@ Written by demo/flow/timing.tcl in `make demo` at commit 67add9d with uncommitte
 | sg13g2_o21ai_1 | 1 | 9.07 |
 | sg13g2_xnor2_1 | 2 | 29.03 |
 | all kit cells | 167 | 2854.05 |
-| sg13g2_fill_1 (filler) | 167 | 303.00 |
-| sg13g2_fill_2 (filler) | 9267 | 33628.09 |
+| sg13g2_fill_1 (filler) | 165 | 299.38 |
+| sg13g2_fill_2 (filler) | 9268 | 33631.72 |
 
 Limit violations (report_check_types -max_capacitance -max_slew -max_fanout -violators): none
 
@@ -60,33 +60,33 @@ Path Type: max
                      0.000    0.000   clock clk (rise edge)
                      0.000    0.000   clock source latency
    0.019    0.000    0.000    0.000 ^ clk (in)
-            0.002    0.001    0.001 ^ clkbuf_0_clk/A (sg13g2_buf_8)
-   0.090    0.057    0.077    0.077 ^ clkbuf_0_clk/X (sg13g2_buf_8)
-            0.059    0.008    0.085 ^ clkbuf_3_6__f_clk/A (sg13g2_buf_8)
+            0.003    0.001    0.001 ^ clkbuf_0_clk/A (sg13g2_buf_8)
+   0.090    0.057    0.077    0.078 ^ clkbuf_0_clk/X (sg13g2_buf_8)
+            0.059    0.008    0.086 ^ clkbuf_3_6__f_clk/A (sg13g2_buf_8)
    0.019    0.025    0.082    0.168 ^ clkbuf_3_6__f_clk/X (sg13g2_buf_8)
-            0.025    0.000    0.168 ^ sel_gdi$_DFFE_PN0P_/CLK (sg13g2_dfrbpq_1)
-   0.018    0.065    0.199    0.368 v sel_gdi$_DFFE_PN0P_/Q (sg13g2_dfrbpq_1)
-            0.065    0.001    0.368 v slice[0].u_mux_gdi/S (ns_mux2i_gdi_1)
-   0.007    0.560    0.526    0.895 ^ slice[0].u_mux_gdi/Y (ns_mux2i_gdi_1)
-            0.560    0.000    0.895 ^ slice[0].u_drive_gdi/u_tinv/A (ns_tinv_1)
-   0.012    0.156    0.197    1.092 v slice[0].u_drive_gdi/u_tinv/Z (ns_tinv_1)
-            0.156    0.000    1.092 v q[0]$_DFF_PN0_/D (sg13g2_dfrbpq_1)
-                              1.092   data arrival time
+            0.025    0.000    0.169 ^ sel_gdi$_DFFE_PN0P_/CLK (sg13g2_dfrbpq_1)
+   0.019    0.065    0.199    0.368 v sel_gdi$_DFFE_PN0P_/Q (sg13g2_dfrbpq_1)
+            0.065    0.001    0.369 v slice[0].u_mux_gdi/S (ns_mux2i_gdi_1)
+   0.007    0.548    0.516    0.885 ^ slice[0].u_mux_gdi/Y (ns_mux2i_gdi_1)
+            0.548    0.000    0.885 ^ slice[0].u_drive_gdi/u_tinv/A (ns_tinv_1)
+   0.012    0.154    0.195    1.080 v slice[0].u_drive_gdi/u_tinv/Z (ns_tinv_1)
+            0.154    0.000    1.080 v q[0]$_DFF_PN0_/D (sg13g2_dfrbpq_1)
+                              1.080   data arrival time
 
                      2.000    2.000   clock clk (rise edge)
                      0.000    2.000   clock source latency
    0.019    0.000    0.000    2.000 ^ clk (in)
-            0.002    0.001    2.001 ^ clkbuf_0_clk/A (sg13g2_buf_8)
-   0.090    0.057    0.077    2.077 ^ clkbuf_0_clk/X (sg13g2_buf_8)
-            0.059    0.008    2.085 ^ clkbuf_3_4__f_clk/A (sg13g2_buf_8)
-   0.018    0.024    0.082    2.167 ^ clkbuf_3_4__f_clk/X (sg13g2_buf_8)
-            0.024    0.000    2.167 ^ q[0]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-                     0.000    2.167   clock reconvergence pessimism
-                    -0.160    2.007   library setup time
-                              2.007   data required time
+            0.003    0.001    2.001 ^ clkbuf_0_clk/A (sg13g2_buf_8)
+   0.090    0.057    0.077    2.078 ^ clkbuf_0_clk/X (sg13g2_buf_8)
+            0.059    0.008    2.086 ^ clkbuf_3_4__f_clk/A (sg13g2_buf_8)
+   0.017    0.024    0.081    2.167 ^ clkbuf_3_4__f_clk/X (sg13g2_buf_8)
+            0.024    0.000    2.168 ^ q[0]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+                     0.000    2.168   clock reconvergence pessimism
+                    -0.160    2.008   library setup time
+                              2.008   data required time
 ---------------------------------------------------------------------------
-                              2.007   data required time
-                             -1.092   data arrival time
+                              2.008   data required time
+                             -1.080   data arrival time
 ---------------------------------------------------------------------------
-                              0.915   slack (MET)
+                              0.928   slack (MET)
 ```
