@@ -4,8 +4,9 @@ endif
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/nest_slice.toml
 
-CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tap_1
-CHAR_CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1
+CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tap_1 ns_tinv_2 ns_tinv_4 ns_tbuf_2
+CHAR_CELLS := ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tinv_2 ns_tinv_4 ns_tbuf_2
+COMPARE_CELLS := ns_tinv_1 ns_tinv_2 ns_tinv_4 ns_tbuf_2
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(foreach corner,$(CORNERS),build/lib/ns_$(corner).lib)
 VERILOG := build/verilog/ns_cells.v
@@ -16,10 +17,10 @@ DEMO_INPUTS := $(wildcard demo/rtl/*.v demo/flow/*) demo/stress.tcl $(CONFIG) ce
 
 GENERATOR := gen/make_cell.tcl gen/template.tcl gen/draw.tcl gen/topology.tcl gen/lef.tcl \
 	template/sg13g2.tmpl cells/topology.tsv
-CHARACTERISER := $(filter-out char/verilog.tcl char/liberty_reader.tcl,$(wildcard char/*.tcl char/decks/*.sp)) gen/topology.tcl cells/topology.tsv \
+CHARACTERISER := $(filter-out char/verilog.tcl char/liberty_reader.tcl char/compare.tcl,$(wildcard char/*.tcl char/decks/*.sp)) gen/topology.tcl cells/topology.tsv \
 	signoff/nest_slice.limits.toml
 
-.PHONY: all cells extract lib verilog demo views test tests signoff bench clean \
+.PHONY: all cells extract lib verilog demo views compare test tests signoff bench clean \
 	tools-magic tools-signoff tools-tclsh tools-ngspice tools-klayout tools-patch \
 	tools-sta tools-taskset tools-openroad tools-yosys
 .DELETE_ON_ERROR:
@@ -44,6 +45,9 @@ build/gds/%.gds: gen/cells/%.tcl cells/%.spice $(GENERATOR) | tools-magic
 		grep -m 1 -E '^make_cell:|rror' build/log/$*.magic.log >&2 || tail -n 1 build/log/$*.magic.log >&2; \
 		exit 1; \
 	fi
+
+# ns_tinv_4 draws with ns_tinv_2's recipe
+build/gds/ns_tinv_4.gds: gen/cells/ns_tinv_2.tcl
 
 extract: $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 
@@ -107,6 +111,10 @@ views: cells lib verilog
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+
+# the tri-state drivers against their nearest kit cells, from the committed libraries, for a commit
+compare: | tools-tclsh
+	tclsh char/compare.tcl reports/drivers_vs_kit.md $$(git rev-parse --short HEAD) $(COMPARE_CELLS)
 
 tests: extract lib verilog demo | tools-tclsh tools-magic tools-klayout tools-patch tools-ngspice tools-signoff
 	tclsh tests/run.tcl

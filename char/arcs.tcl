@@ -121,7 +121,7 @@ proc arcs::group_instances {description arc state index group} {
     if {[llength $group] == 0} {
         error "an empty group of loads"
     }
-    set loads [lmap load_index $group {lindex $::setup::loads $load_index}]
+    set loads [lmap load_index $group {lindex [dict get $description loads] $load_index}]
     set instances [instances $description $arc $state $index $loads 0 $current]
     if {$three_state && 0 ni $group} {
         set instances [lrange $instances 0 end-1]

@@ -27,8 +27,10 @@ proc cell::describe {table lef name} {
             error "$table: $name: output $output is not a pin"
         }
     }
+    set drive [drive $name]
     set description [dict create name $name ports $ports inputs $inputs outputs $outputs \
-        function $functions three_state $three_state area [lef_area $lef $name]]
+        function $functions three_state $three_state area [lef_area $lef $name] drive $drive \
+        loads [lmap load $::setup::loads {expr {$drive * $load}}]]
 
     # every expression must name only inputs
     foreach output $outputs {
@@ -191,4 +193,13 @@ proc cell::sdf_cond {state} {
 
 proc cell::label {state} {
     join [lmap pair $state {join $pair =}] " "
+}
+
+# the drive of a cell from its name's last number, as the kit's cells give it; a drive-N cell's
+# load index is N times the leaf index
+proc cell::drive {name} {
+    if {![regexp {_([1-9][0-9]*)$} $name -> drive]} {
+        error "$name: no drive at the end of its name"
+    }
+    return $drive
 }

@@ -42,7 +42,7 @@ proc char::transients {description corner netlist specs} {
             set members [lmap key $keys {dict get $specs $key}]
             set timing [decks::timing [dict get $specs $first slew] \
                 [tcl::mathfunc::max {*}[lmap spec $members {dict get $spec interval}]] \
-                [tcl::mathfunc::min {*}[lmap spec $members {dict get $spec step}]] $::setup::lead]
+                [tcl::mathfunc::min {*}[lmap spec $members {dict get $spec step}]] [lead [dict get $specs $first]]]
             set lines {}
             set names {}
             set instances {}
@@ -297,6 +297,19 @@ proc char::deck_cost {cluster} {
     expr {$deck_cost + $step_cost * [dict get $cluster instances] * [dict get $cluster interval] / [dict get $cluster step]}
 }
 
+# the decks of an enable arc are a kind of their own, which runs only with its own kind, since its
+# output is pulled to the other rail before a longer lead
+proc char::kind {arc} {
+    expr {[dict get $arc type] eq "three_state" ? "enable" : "transient"}
+}
+
+proc char::lead {spec} {
+    if {[dict get $spec kind] ne "enable"} {
+        return $::setup::lead
+    }
+    expr {$::setup::enable_lead + [dict get $spec slew] / 0.6 / 2.0}
+}
+
 # one line a deck run in build/char/CELL/CORNER/runs.log
 proc char::note {round spec timing outcome} {
     set channel [open [file join $char::work runs.log] a]
@@ -387,7 +400,7 @@ proc char::characterise {cell corner_name} {
     file mkdir $work
     set char::work $work
     set slews $::setup::slews
-    set loads $::setup::loads
+    set loads [dict get $description loads]
     set window $::setup::window
     set compare_slew [lindex $slews [lindex $::setup::compare_points 0 0]]
     set compare_loads [lmap point $::setup::compare_points {lindex $loads [lindex $point 1]}]
@@ -403,7 +416,7 @@ proc char::characterise {cell corner_name} {
     set arc_number 0
     foreach arc $arcs {
         foreach load $compare_loads side {light heavy} guess {0.015 0.1} {
-            dict set specs [list $arc_number $side] [dict create kind transient slew $compare_slew \
+            dict set specs [list $arc_number $side] [dict create kind [kind $arc] slew $compare_slew \
                 interval [expr {$side eq "light" ? $compare_slew / 0.6 + $::setup::compare_stop : $::setup::whole_interval}] \
                 step [expr {min($compare_slew, $guess) / 5.0}] \
                 instances [compare_instances $description $arc [list $load]] \
@@ -520,7 +533,7 @@ proc char::characterise {cell corner_name} {
                     set group_loads [lmap load_index $group {lindex $loads $load_index}]
                     set step [tcl::mathfunc::min {*}[lmap load_index $group {lindex $estimates $load_index 1}]]
                     set interval [tcl::mathfunc::max {*}[lmap load_index $group {lindex $estimates $load_index 2}]]
-                    dict set specs [list [arcs::name $arc] $name $slew_index $group] [dict create kind transient \
+                    dict set specs [list [arcs::name $arc] $name $slew_index $group] [dict create kind [kind $arc] \
                         slew $slew interval $interval step $step carried 1 \
                         instances [arcs::group_instances $description $arc $state $index $group] \
                         label "[arcs::name $arc] [cell::label $state] loads [join $group_loads {, }]" \
@@ -703,7 +716,7 @@ proc char::capacitance_instances {description pin} {
     foreach state $states {
         foreach start {0 1} {
             set instance [dict create id $id $key $pin start $start state $state output $pin \
-                output_load [lindex $::setup::loads 0] partner [expr {$start ? $id - 1 : $id + 1}]]
+                output_load [lindex [dict get $description loads] 0] partner [expr {$start ? $id - 1 : $id + 1}]]
 
             # an output that the edge moves, so that the step can be held to its edge too
             if {$key eq "pin"} {
@@ -751,7 +764,7 @@ proc char::input_energy_instances {description plan slew_index} {
         }
         foreach start {0 1} {
             lappend instances [dict create id $id pin $pin start $start state $state \
-                output_load [lindex $::setup::loads 0] partner [expr {$start ? $id - 1 : $id + 1}] \
+                output_load [lindex [dict get $description loads] 0] partner [expr {$start ? $id - 1 : $id + 1}] \
                 slew_index $slew_index levels $levels]
             incr id
         }
@@ -978,6 +991,9 @@ proc char::fragment {cell corner_name} {
         stop $context "saved runs $file hold no input energy; characterise the cell again"
     }
     lassign $results description corner arcs grids leakage input_energy
+    if {![dict exists $description loads]} {
+        stop $context "saved runs $file hold no load index; characterise the cell again"
+    }
     set work [file dirname $file]
 
     # tables of each arc and the records beside them
@@ -995,7 +1011,7 @@ proc char::fragment {cell corner_name} {
                 continue
             }
             lappend energy [join [list [arcs::name $arc] [dict get $entry state] $direction \
-                [lindex $::setup::slews $slew_index] [lindex $::setup::loads $load_index] \
+                [lindex $::setup::slews $slew_index] [lindex [dict get $description loads] $load_index] \
                 [format %.5g [dict get $entry delay]] [format %.5g [dict get $entry slew]] \
                 [format %.5g [dict get $entry settle]] [format %.5g [dict get $entry supply]] \
                 [format %.5g [dict get $entry internal]] [format %.5g [dict get $entry every_source]] \
@@ -1010,7 +1026,7 @@ proc char::fragment {cell corner_name} {
     set limits [list [join {output max_capacitance_pf} \t]]
     foreach output [dict get $description outputs] {
         set by_load [lmap load_index {0 1 2 3 4 5 6} {dict get $slews_by_output $output $load_index}]
-        lappend limits [join [list $output [format %.5g [liberty::max_capacitance $by_load $::setup::max_transition]]] \t]
+        lappend limits [join [list $output [format %.5g [liberty::max_capacitance $by_load $::setup::max_transition [dict get $description loads]]]] \t]
     }
     write [file join $work max_capacitance.tsv] [join $limits \n]\n
 

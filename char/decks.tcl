@@ -77,6 +77,19 @@ proc decks::instance {description corner instance timing} {
             lappend lines "v${node} $node 0 [pwl $low $high $timing]"
         }
     }
+    # an output that an enable edge turns on is pulled to the other rail and let go before the
+    # edge, as another driver of its line would leave it, so that the off stack keeps the charge
+    # such a pull leaves; held there through the operating point instead, the stack settled to
+    # its DC level and ns_tinv_2's enable rise at 2.5074 ns and 2 fF read 68% slow
+    if {[dict exists $instance initial]} {
+        set node [node [dict get $instance output] $id]
+        lassign $::setup::enable_pull on off
+        set ramp $::setup::enable_pull_ramp
+        set conductance [expr {([dict get $instance load] + $::setup::enable_pull_extra) * 1e-12 / ($::setup::enable_pull_tau * 1e-9)}]
+        lappend lines "vpull_$id pull_$id 0 pwl(0 0 [number $on]n 0 [number [expr {$on + $ramp}]]n [number $conductance]\
+            [number $off]n [number $conductance] [number [expr {$off + $ramp}]]n 0)"
+        lappend lines "bpull_$id $node 0 i=v(pull_$id)*(v($node)-[expr {[dict get $instance initial] * $vdd}])"
+    }
     set nodes [lmap port [dict get $description ports] {node $port $id}]
     lappend lines "xdut_$id $nodes [dict get $description name]"
     if {[dict exists $instance load]} {
@@ -116,10 +129,6 @@ proc decks::transient {description corner netlist title instances timing measure
     set initial {}
     foreach instance $instances {
         set id [dict get $instance id]
-        if {[dict exists $instance initial]} {
-            set node [node [dict get $instance output] $id]
-            lappend initial ".ic v($node)=[expr {[dict get $instance initial] * [dict get $corner vdd]}]"
-        }
         if {[dict exists $instance load]} {
             lappend initial ".ic v(qvdd_$id)=0 v(qin_$id)=0"
         }

@@ -16,11 +16,14 @@ proc liberty::index {values} {
 }
 
 # a 7 by 7 table, rows by input transition and columns by load
-proc liberty::table {group template rows indent} {
+proc liberty::table {group template rows indent {loads ""}} {
+    if {$loads eq ""} {
+        set loads $::setup::loads
+    }
     set pad [string repeat " " $indent]
     set lines [list "$pad$group ($template) \{"]
     lappend lines "$pad  index_1 ([index $::setup::slews]);"
-    lappend lines "$pad  index_2 ([index $::setup::loads]);"
+    lappend lines "$pad  index_2 ([index $loads]);"
     lappend lines "$pad  values ( \\"
     set count [llength $rows]
     for {set number 0} {$number < $count} {incr number} {
@@ -61,7 +64,7 @@ proc liberty::arc_tables {description corner arc grids} {
                         }
                         continue
                     }
-                    set key [list $direction $slew_index [lsearch -real $::setup::loads [dict get $instance load]]]
+                    set key [list $direction $slew_index [lsearch -real [dict get $description loads] [dict get $instance load]]]
                     dict set edges $key $name $edge
                 }
             }
@@ -72,7 +75,7 @@ proc liberty::arc_tables {description corner arc grids} {
         dict for {key by_state} $from {
             if {[catch {combine $by_state} entry]} {
                 lassign $key direction slew_index load_index
-                error "$direction at slew [lindex $::setup::slews $slew_index] load [lindex $::setup::loads $load_index]: $entry"
+                error "$direction at slew [lindex $::setup::slews $slew_index] load [lindex [dict get $description loads] $load_index]: $entry"
             }
             dict set tables $key $entry
         }
@@ -141,7 +144,10 @@ proc liberty::input_power {pin still indent} {
     return $lines
 }
 
-proc liberty::rows {tables direction field scale} {
+proc liberty::rows {tables direction field scale {loads ""}} {
+    if {$loads eq ""} {
+        set loads $::setup::loads
+    }
     set rows {}
     foreach slew_index {0 1 2 3 4 5 6} {
         set row {}
@@ -149,7 +155,7 @@ proc liberty::rows {tables direction field scale} {
             set key [list $direction $slew_index $load_index]
             if {![dict exists $tables $key]} {
                 error "no $direction $field at slew [lindex $::setup::slews $slew_index]\
-                    load [lindex $::setup::loads $load_index]"
+                    load [lindex $loads $load_index]"
             }
             lappend row [expr {[dict get $tables $key $field] * $scale}]
         }
@@ -163,10 +169,13 @@ proc liberty::directions {tables} {
 }
 
 # the load at which an output's slowest slew reaches the limit, by straight lines between loads
-proc liberty::max_capacitance {slews_by_load limit} {
+proc liberty::max_capacitance {slews_by_load limit {loads ""}} {
+    if {$loads eq ""} {
+        set loads $::setup::loads
+    }
     set previous_load ""
     set previous_slew ""
-    foreach load $::setup::loads slew $slews_by_load {
+    foreach load $loads slew $slews_by_load {
         if {![pool::number $slew]} {
             error "max_capacitance: slew '$slew' at $load pF is not a number"
         }
@@ -179,11 +188,12 @@ proc liberty::max_capacitance {slews_by_load limit} {
         set previous_load $load
         set previous_slew $slew
     }
-    return [lindex $::setup::loads end]
+    return [lindex $loads end]
 }
 
 proc liberty::fragment {description corner arcs tables capacitances leakage max_capacitance still} {
     set name [dict get $description name]
+    set loads [dict get $description loads]
     set lines [list "  cell ($name) \{"]
     lappend lines "    area : [number [dict get $description area]];"
     set total 0.0
@@ -234,8 +244,8 @@ proc liberty::fragment {description corner arcs tables capacitances leakage max_
                         continue
                     }
                     set direction [lindex [split $kind _] end]
-                    lappend lines [table cell_$direction TIMING_DELAY_7x7ds1 [rows $arc_tables $kind delay 1] 8]
-                    lappend lines [table ${direction}_transition TIMING_DELAY_7x7ds1 [rows $arc_tables $kind slew 1] 8]
+                    lappend lines [table cell_$direction TIMING_DELAY_7x7ds1 [rows $arc_tables $kind delay 1 $loads] 8 $loads]
+                    lappend lines [table ${direction}_transition TIMING_DELAY_7x7ds1 [rows $arc_tables $kind slew 1 $loads] 8 $loads]
                 }
                 lappend lines "      \}"
             }
@@ -253,7 +263,7 @@ proc liberty::fragment {description corner arcs tables capacitances leakage max_
                 if {[string match disable_* $direction]} {
                     continue
                 }
-                lappend lines [table ${direction}_power POWER_7x7ds1 [rows $arc_tables $direction internal 0.001] 8]
+                lappend lines [table ${direction}_power POWER_7x7ds1 [rows $arc_tables $direction internal 0.001 $loads] 8 $loads]
             }
             lappend lines "      \}"
         }
@@ -277,7 +287,7 @@ proc liberty::header {library corner} {
     set temperature [number [dict get $corner temp]]
     set window [number $::setup::window]
     return "library ($library) \{
-  comment : \"internal_power: energy from VDD and VSS over $window ns from the input edge, less the mean leakage of the start and end states over that window, and less the load's CV^2 in the share of its charge that VDD delivered. three_state_disable: output held at half vdd, delay until the driver's current has fallen to a tenth, transition from 80% to 20% of that current. internal_power of an input pin, by its when: the same energy and leakage for an edge that leaves every output still, each output on [number [lindex $::setup::loads 0]] pF\";
+  comment : \"internal_power: energy from VDD and VSS over $window ns from the input edge, less the mean leakage of the start and end states over that window, and less the load's CV^2 in the share of its charge that VDD delivered. three_state_disable: output held at half vdd, delay until the driver's current has fallen to a tenth, transition from 80% to 20% of that current. internal_power of an input pin, by its when: the same energy and leakage for an edge that leaves every output still, each output on the lightest load of its cell's index. The tables of a drive-N cell, whose name ends in N, state their own load index, N times the templates' ([number [expr {2 * [lindex $::setup::loads 0]}]] to [number [expr {2 * [lindex $::setup::loads end]}]] pF at drive 2)\";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : \"1uA\";

@@ -16,7 +16,7 @@ proc liberty_reader::read_text {path} {
 
 # tokens as kind, text and line; comments and line continuations are dropped
 proc liberty_reader::tokenize {path text} {
-    set pattern {/\*(?:[^*]|\*+[^*/])*\*+/|/\*|"[^"\n]*"|"|\\\r?\n|[(){};:,]|[^\s(){};:,"\\/][^\s(){};:,"\\]*|\S}
+    set pattern {/\*(?:[^*]|\*+[^*/])*\*+/|/\*|"(?:[^"\n\\]|\\\r?\n)*"|"|\\\r?\n|[(){};:,]|[^\s(){};:,"\\/][^\s(){};:,"\\]*|\S}
     set found {}
     set line 1
     set previous 0

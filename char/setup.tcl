@@ -24,6 +24,15 @@ set setup::grid_step 0.015
 # ns of a transient before its edge, from the operating point
 set setup::lead 0.2
 
+# an enable edge's output is pulled to the other rail from 0.4 ns to 1.9 ns through a conductance
+# that charges its load and 10 fF more in a time constant of 0.1 ns, with 30 ps ramps, and the
+# edge starts 2 ns plus half its ramp after the operating point
+set setup::enable_pull {0.4 1.9}
+set setup::enable_pull_ramp 0.03
+set setup::enable_pull_tau 0.1
+set setup::enable_pull_extra 0.01
+set setup::enable_lead 2.0
+
 # ns after the compare point's ramp at which a light-load compare deck stops, unless its supply
 # current there would still creep over the window
 set setup::compare_stop 3.0

@@ -89,8 +89,18 @@ proc verilog::entry {path library timing kind context} {
         }
     }
 
+    # a drive-N cell's table states its own load index, N times the template's, and is read at the
+    # template's position of the load point
+    set load_axis [expr {[lindex $axes 0] eq "input_net_transition" ? 2 : 1}]
+    set load_point $load
+    if {[dict exists $table complex index_$load_axis] && [dict exists $template complex index_$load_axis]} {
+        set position [point_index [numbers [dict get $template complex index_$load_axis]] $load \
+            "$where template index_$load_axis"]
+        set load_point [lindex $indices [expr {$load_axis - 1}] $position]
+    }
+
     # variable_1 may be the load, as Liberty allows
-    set points [expr {[lindex $axes 0] eq "input_net_transition" ? [list $slew $load] : [list $load $slew]}]
+    set points [expr {[lindex $axes 0] eq "input_net_transition" ? [list $slew $load_point] : [list $load_point $slew]}]
     set row_index [point_index $first [lindex $points 0] "$where index_1"]
     set column_index [point_index $second [lindex $points 1] "$where index_2"]
     set value [lindex [numbers [list [lindex $rows $row_index]]] $column_index]
@@ -363,7 +373,7 @@ proc verilog::write {output typical_path slow_path cells} {
 
     set rows [topology::rows $table]
     set text "// written by char/verilog.tcl from $typical_path (min and typ) and $slow_path (max)\n"
-    append text "// specify delays in ns at input transition $slew ns and load $load pF\n"
+    append text "// specify delays in ns at input transition $slew ns and load $load pF, N times that for a drive-N cell\n"
     append text "`timescale 1ns/1ps\n"
     foreach name $cells {
         if {![dict exists $rows $name]} {

@@ -344,7 +344,7 @@ Every finding is listed once below with the test or run that covers it. A test t
    * - Enable arcs from the off state's operating point (fresh review of joined decks and early stops, both reviewers)
      - The reviewers' own decks started Z of ns_tinv_1 at its off-state operating point (1.0705 V with A = 0 and 0.835 V with A = 1 at slow_1p08V_125C), where TE_B falling could not give a rising delay and the falling one read 41% fast at 0.3 pF.
      - high
-     - None needed in the characteriser: every enable instance sets ``.ic`` on Z at the rail opposite the one it drives, which holds Z through the operating point. The plan had not said so, and the README now does.
+     - None needed for the start level: every enable edge starts with Z at the rail opposite the one it drives, first through ``.ic`` and now through a pull that is let go before the edge (next row). The plan had not said so, and the README now does.
      - tests/char.test (char-enable-start).
    * - Early stop judged against the charge, not the internal energy
      - ns_tinv_1, A falling, 0.3294 ns, 0.108 pF: a stop at half the rule's time passed the test with 1.19 fC carried too much (0.99% of 120 fC), 1.3 fJ on an internal energy of 3.7 fJ. At the rule's own stop the carried error was 0.0001 fC.
@@ -381,3 +381,28 @@ Every finding is listed once below with the test or run that covers it. A test t
      - medium
      - None needed: a deck reruns finer wherever its fastest measured edge is under five of its steps, compare decks included.
      - tests/mutants.test (retry-finer-five-steps, retry-finer-just-under-five, retry-finer-past-limit).
+   * - ns_bus2x8 columns and the tap column's tracks (review item 23)
+     - ns_tap_1 is three columns, so two ten-column ns_tbuf_2 with ns_keep_1 and the tap came to 28 columns and 1.12 of the kit's bus against the locked 1.05, and only the 1.68 and 2.10 Metal2 tracks can cross a tap column.
+     - high
+     - ns_tbuf_2 is drawn in 9 columns (16.33 um2) with Metal2 track metal2_track_free (1.68 um) left free across the cell; the template reader refuses a free track that meets the tap column's strap pads, and the generator stops where Metal2 comes within metal_space of it or a Via1 lies under it. The macro's tap column and its bridges are the tiler's (order of work 7).
+     - tests/grid.test (the free track on the LEF, at the space and one grid step past it), tests/template.test (free_track_on_tap_pad_low and _high) and the generator cases generator_free_track_*; the goals check on bus2x8_area_vs_kit with the tiler.
+   * - Fingers counted as devices
+     - Magic extracts each finger of a two- or four-finger stack device as a device of its own (10, 18 and 12 device lines for ns_tinv_2, ns_tinv_4 and ns_tbuf_2), against 6, 6 and 8 devices in the topology.
+     - medium
+     - The device count merges devices that share model, length, gate, bulk and both diffusion nets, as signoff's lvs does; the schematic gives each stack device once with its total width and ng, as the kit's CDL does. A parallel device added in error no longer changes the count, and lvs's width check is what catches it.
+     - tests/topology.test (topology-fingers, -apart, -bulk, -length, -parallel, -lengths, -models, -garbled, -no-length, topology-tbuf-fingers).
+   * - The off stack's charge at an enable edge
+     - With Z held at the other rail through the operating point, the off stack's inner node of ns_tinv_2 settled to its DC level, and TE_B falling with A = 0 at 2.5074 ns and 2 fF (slow) read 78.9 ps against 46.8 ps in signoff's arcs check, which pulls Z to the rail and lets it go before the edge; ns_tinv_4 and ns_tbuf_2 missed the same way at their lightest loads and slowest ramps.
+     - high
+     - Z is pulled to the other rail from 0.4 ns to 1.9 ns through a conductance with a 0.1 ns time constant on its load, let go 30 ps later, and the edge starts 2 ns plus half its ramp after the operating point. The same point now reads 42.8 ps, converged to 0.1 ps at a 1 ps step, and signoff's own deck for that point gave 41.97 ps when run and measured with ngspice's own measure.
+     - signoff's arcs check on the three-state cells; tests/char.test (char-enable-start).
+   * - Short pins of ns_tbuf_2 under a power stripe
+     - In ns_demo's copies under the VSS stripes the router left 6 to 9 Metal2 violations at ns_tbuf_2 after 64 iterations: a_n above A and the P-side stack node below Z leave no room for a via's Metal2 on a short pin, and the grid's pads close off the other side.
+     - high
+     - A runs along its track from its via to half metal_space short of the right side and Z from the left side to its via. The block then routed with no violation at the fourth iteration. A's pin capacitance rose from 2.95 fF to 4.52 fF (kit 2.62 fF) and its worst delay against sg13g2_ebufn_2 from 1.08 to 1.12 at typ_1p20V_25C; a pin ending near 3.0 um routed in a cut-down block and would save about 40% of that, which the study can take up.
+     - signoff's routed check on ns_demo with the copies under the stripes.
+   * - Stress copies left unfixed by global route
+     - After global route 4 or 5 of 696 copies, and after detailed route one more, were PLACED instead of FIRM at the place where stress_place.tcl had fixed them, and timing.tcl stopped on them.
+     - medium
+     - stress_place.tcl writes where it put each copy, and demo/flow/refix_copies.tcl, run after global and after detailed route, fixes again a copy that stands there and stops the flow for one that moved.
+     - ``make demo`` (refix_copies prints how many it fixed again) and timing.tcl's check of every copy.

@@ -190,6 +190,19 @@ proc draw::contact {kind x y1 y2} {
     return [list [expr {$bottom - $end}] [expr {$top + $end}]]
 }
 
+# a diffusion contact column whose Metal1 runs exactly from y1 to y2, for a column cut short
+# so that another net's Metal1 can pass the rest of the strip
+proc draw::contact_span {kind x y1 y2} {
+    global t
+    set end $t(metal1_contact_end)
+    if {$y2 - $y1 < $t(contact_size) + 2 * $end - 1e-9} {
+        error [format "a contact whose Metal1 runs from %.3f to %.3f is shorter than contact_size and metal1_contact_end at both ends" $y1 $y2]
+    }
+    rect [expr {$kind eq "n" ? "ndc" : "pdc"}] $x [expr {$y1 + $end}] [expr {$x + $t(contact_size)}] [expr {$y2 - $end}]
+    rect m1 $x $y1 [expr {$x + $t(contact_size)}] $y2
+    return [list $y1 $y2]
+}
+
 # a vertical gate over y1 to y2, poly past both ends
 proc draw::gate {x y1 y2} {
     global t
@@ -278,4 +291,33 @@ proc draw::pin {name layer x1 y1 x2 y2 class use} {
     port make [dict get $ports $name]
     port class $class
     port use $use
+}
+
+# a Metal2 track that the cell leaves free over its whole width for a line routed across it;
+# every Metal2 keeps metal_space from that line and no Via1 lies under it
+proc draw::free_track {cell key} {
+    global t
+    variable cell_width
+    if {$cell_width eq ""} {
+        error "$cell: the free track $key is checked before the cell boundary is drawn"
+    }
+    set track $t($key)
+    set half [expr {$t(metal_width) / 2.0}]
+    set where [format "the free track %s at %.3f" $key $track]
+    set metal2 [format "Metal2 at %%s um comes within metal_space (%.3f) of the line on %s" $t(metal_space) $where]
+
+    # magic finds a Via1 only as via1, never as Metal2
+    foreach {layer reach problem} [list m2 [expr {$half + $t(metal_space)}] $metal2 \
+            via1 $half "Via1 at %s um lies under the line on $where"] {
+        box 0um [um [expr {$track - $reach}]] [um $cell_width] [um [expr {$track + $reach}]]
+        select clear
+        select area $layer
+        set found [lindex [what -list] 0]
+        if {[llength $found] > 0} {
+            set place [lmap value [select bbox] {format %.3f $value}]
+            select clear
+            error "$cell: [format $problem $place]"
+        }
+        select clear
+    }
 }

@@ -48,6 +48,7 @@ namespace eval template {
         metal2_track_out metal2_track
         metal2_track_a metal2_track
         metal2_track_z metal2_track
+        metal2_track_free metal2_track
         metal3_track_s metal3_track
         metal3_track_te_b metal3_track
         metal3_end length
@@ -62,7 +63,10 @@ namespace eval template {
         cell_width_ns_mux2i_gdi_1 width
         cell_width_ns_mux2_tg_1 width
         cell_width_ns_tinv_1 width
+        cell_width_ns_tinv_2 width
+        cell_width_ns_tinv_4 width
         cell_width_ns_tap_1 width
+        cell_width_ns_tbuf_2 width
     }
 
     # sg13g2_stdcell at every cell side, read from the kit's GDS: the NWell edge, the Metal1
@@ -196,7 +200,8 @@ proc template::side_shapes {values} {
     foreach key {diffusion_side contact_diffusion_enclosure contact_size contact_gate_space gate_length
             metal1_space metal1_contact_end metal1_pad_length poly_contact_enclosure via_size via_end
             via_metal1_side metal_width metal3_track_s metal3_track_te_b
-            cell_width_ns_mux2i_gdi_1 cell_width_ns_mux2_tg_1 cell_width_ns_tinv_1} {
+            cell_width_ns_mux2i_gdi_1 cell_width_ns_mux2_tg_1 cell_width_ns_tinv_1
+            cell_width_ns_tinv_2 cell_width_ns_tinv_4} {
         if {![dict exists $values $key]} {
             error "side shapes need $key"
         }
@@ -254,10 +259,12 @@ proc template::side_shapes {values} {
         $cell metal3_track_s "S stack" m1 left [expr {min($metal3_track_s - $pad_half, $x_select_contact)}] $placed \
         $cell metal3_track_s "select gate contact" poly left [expr {$x_select_contact - $poly_contact_enclosure}] $placed
 
-    # ns_tinv_1 first column
-    lappend shapes ns_tinv_1 diffusion_side "TE column" m1 left $first_contact $first_column
+    # first column of the tri-state inverters
+    foreach cell {ns_tinv_1 ns_tinv_2 ns_tinv_4} {
+        lappend shapes $cell diffusion_side "TE column" m1 left $first_contact $first_column
+    }
 
-    # Metal3 tracks and their via stacks, Via2 alone in ns_mux2i_gdi_1 and along the track in ns_tinv_1
+    # Metal3 tracks and their via stacks, Via2 alone in ns_mux2i_gdi_1 and along the track in the tri-state inverters
     set placed [format "metal3_track_s is %.3f" $metal3_track_s]
     foreach cell {ns_mux2i_gdi_1 ns_mux2_tg_1} {
         foreach side {left right} sign {-1 1} {
@@ -275,13 +282,16 @@ proc template::side_shapes {values} {
     set track $metal3_track_te_b
     set reach [expr {max($via_along, $metal_width / 2.0)}]
     set placed [format "metal3_track_te_b is %.3f" $track]
+    # the TE_B Metal1 of ns_tinv_2 and ns_tinv_4 runs on past the stack, so only ns_tinv_1's ends there
     lappend shapes $cell metal3_track_te_b "TE_B stack" m1 right [expr {$track + $via_along}] $placed
-    foreach side {left right} sign {-1 1} {
-        lappend shapes \
-            $cell metal3_track_te_b "TE_B stack" m2 $side [expr {$track + $sign * $reach}] $placed \
-            $cell metal3_track_te_b "TE_B stack" m3 $side [expr {$track + $sign * $reach}] $placed \
-            $cell metal3_track_te_b "TE_B stack" via1 $side [expr {$track + $sign * $cut_half}] $placed \
-            $cell metal3_track_te_b "TE_B stack" via2 $side [expr {$track + $sign * $cut_half}] $placed
+    foreach cell {ns_tinv_1 ns_tinv_2 ns_tinv_4} {
+        foreach side {left right} sign {-1 1} {
+            lappend shapes \
+                $cell metal3_track_te_b "TE_B stack" m2 $side [expr {$track + $sign * $reach}] $placed \
+                $cell metal3_track_te_b "TE_B stack" m3 $side [expr {$track + $sign * $reach}] $placed \
+                $cell metal3_track_te_b "TE_B stack" via1 $side [expr {$track + $sign * $cut_half}] $placed \
+                $cell metal3_track_te_b "TE_B stack" via2 $side [expr {$track + $sign * $cut_half}] $placed
+        }
     }
     return $shapes
 }
@@ -372,6 +382,15 @@ proc template::cross_check {file values} {
         $metal_space $cut_space $via_size $via_end $grid]
     if {$metal4_strap_end > $offset - $via_size / 2.0 - $via_end + $small} {
         fail $file metal4_strap_end "straps ending $metal4_strap_end from a bit edge no longer cover the Metal4 pad of their Via3 at $offset (V3.c)"
+    }
+
+    # a bit line on the free track crosses a tap column between its straps' Metal2 pads
+    set pad_end [expr {$offset - $via_size / 2.0 - $via_end + $pin_length}]
+    set lowest [expr {$pad_end + $metal_space + $metal_width / 2.0}]
+    set highest [expr {$bit_pitch - $lowest}]
+    if {$metal2_track_free < $lowest - $small || $metal2_track_free > $highest + $small} {
+        fail $file metal2_track_free [format "a line on %s comes within metal_space of the tap cell's Metal2 pads, which reach %.3f from each bit edge, so it can only cross a tap column between %.3f and %.3f (M2.b)" \
+            $metal2_track_free $pad_end $lowest $highest]
     }
 }
 

@@ -87,22 +87,34 @@ proc topology::devices {file cell} {
     error "$file: .subckt $cell has no .ends"
 }
 
+# a device with its fingers in parallel counts once, as signoff's lvs merges them: Magic
+# extracts each finger of an ng=2 device on its own, with source and drain in either order
 proc topology::device_count {file cell} {
-    return [llength [devices $file $cell]]
+    set devices [dict create]
+    foreach words [devices $file $cell] {
+        set model [lsearch -inline -regexp $words {^sg13_(lv|hv)_(nmos|pmos)$}]
+        if {[lsearch -exact $words $model] != 5} {
+            error "$file: $cell: device [lindex $words 0] does not give drain, gate, source and bulk before its model"
+        }
+        lassign [lrange $words 1 4] drain gate source bulk
+        dict set devices [list $model $gate $bulk [lsort [list $drain $source]] [length $file $cell $words]] 1
+    }
+    return [dict size $devices]
+}
+
+# gate length of one device line, in um
+proc topology::length {file cell words} {
+    set parameter [lsearch -inline -regexp $words {^[lL]=}]
+    if {![regexp {^[lL]=([0-9.]+(?:[eE][-+]?[0-9]+)?)(u?)$} $parameter -> value micro]
+            || ![string is double -strict $value]} {
+        error "$file: $cell: device [lindex $words 0] has no gate length l= in um or m"
+    }
+    return [expr {$micro eq "u" ? double($value) : $value * 1e6}]
 }
 
 # gate length of every device of one .subckt, in um
 proc topology::lengths {file cell} {
-    set lengths {}
-    foreach words [devices $file $cell] {
-        set parameter [lsearch -inline -regexp $words {^[lL]=}]
-        if {![regexp {^[lL]=([0-9.]+(?:[eE][-+]?[0-9]+)?)(u?)$} $parameter -> value micro]
-                || ![string is double -strict $value]} {
-            error "$file: $cell: device [lindex $words 0] has no gate length l= in um or m"
-        }
-        lappend lengths [expr {$micro eq "u" ? double($value) : $value * 1e6}]
-    }
-    return $lengths
+    lmap words [devices $file $cell] {length $file $cell $words}
 }
 
 # the schematic's and the extracted netlist's device counts against the topology table

@@ -64,11 +64,9 @@ test char-log-good {every named result is read back} -body {
     pool::read_log $cases/non_numeric.log {leakage_0 leakage_2}
 } -result {ok {leakage_0 9.822074e-11 leakage_2 1.122644e-10}}
 
-# the same logs stop a whole cell, with one line and no fragment; the compare decks of A-Z and
-# TE_B-Z run as one deck, so a log that holds A-Z's results alone stops the cell at TE_B-Z's,
-# while A-Z's measure out of interval goes round again with a longer interval
+# the same logs stop a whole cell, with one line and no fragment
 foreach {name log pattern} {
-    failed_measure failed_measure.log {char: ns_tinv_1 typ_1p20V_25C: TE_B-Z compare light slew 0.3294 load 0.001 (A=0): no result l1_0 *}
+    failed_measure failed_measure.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294 load * (TE_B=0): no result *}
     timestep timestep_too_small.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294*: run aborted: *Timestep too small*}
     non_numeric non_numeric_compare.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294 load 0.001 (TE_B=0): l1_0 is 'nan', not a number *}
     no_such_vector no_such_vector.log {char: ns_tinv_1 typ_1p20V_25C: A-Z compare light slew 0.3294 load 0.001 (TE_B=0): no result d1_0: *no such vector*}
@@ -419,13 +417,34 @@ test char-timing-off-grid {every ramp corner sits at least a fifth of a step off
     expr {$worst >= 0.2}
 } -result 1
 
+# drive and load index
+test char-drive {the drive is the last number of the name, and a drive-N cell's loads are N times the leaf index} -body {
+    list [cell::drive ns_tinv_2] [cell::drive ns_tinv_4] [cell::drive ns_mux2_tg_1] \
+        [dict get [cell::describe $root/cells/topology.tsv $root/build/lef/ns_tinv_1.lef ns_tinv_1] loads]
+} -result {2 4 1 {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}}
+
+test char-drive-none {a name that ends in no drive, or in drive 0, fails} -body {
+    list [catch {cell::drive ns_mux2x8} first] $first [catch {cell::drive ns_case_0} second] $second
+} -result {1 {ns_mux2x8: no drive at the end of its name} 1 {ns_case_0: no drive at the end of its name}}
+
+test char-drive-table {a Liberty table of a drive-2 cell states twice the leaf index} -body {
+    set loads [lmap load $setup::loads {expr {2 * $load}}]
+    lindex [split [liberty::table cell_rise TIMING_DELAY_7x7ds1 [lrepeat 7 [lrepeat 7 0.1]] 0 $loads] \n] 2
+} -result {  index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");}
+
+test char-drive-max-capacitance {max_capacitance of a drive-2 cell reads its own loads, and is its heaviest where no slew reaches the limit} -body {
+    set loads [lmap load $setup::loads {expr {2 * $load}}]
+    list [liberty::max_capacitance {0.1 0.2 0.3 0.4 0.5 0.6 0.7} 2.5074 $loads] \
+        [format %.4g [liberty::max_capacitance {0.1 0.5 1.0 2.0 3.0 4.0 5.0} 2.5 $loads]]
+} -result {0.6 0.1728}
+
 # where energies are read
 test char-tail-past-window {a deck that stops past the window reads its energies at the window's end, and one that stops sooner two steps before its stop} -body {
     lmap stop {10.9 10.22 10.2 4.2} {format %.6g [measure::tail_time [list start 0.2 stop $stop step 0.01]]}
 } -result {10.2 10.2 10.18 4.18}
 
 # an enable edge starts its output at the other rail
-test char-enable-start {the enable deck of ns_tinv_1 holds Z at the rail opposite the one it drives, through the operating point} -body {
+test char-enable-start {the enable deck of ns_tinv_1 pulls Z to the rail opposite the one it drives and lets it go before the edge, with no initial condition on Z} -body {
     set description [cell::describe $root/cells/topology.tsv $root/build/lef/ns_tinv_1.lef ns_tinv_1]
     set corner [setup::corner $limits slow_1p08V_125C]
     foreach arc [arcs::plan $description] {
@@ -438,11 +457,13 @@ test char-enable-start {the enable deck of ns_tinv_1 holds Z at the rail opposit
         set instances [arcs::instances $description $enable $state $index {0.001} 0 1e-6]
         set deck [decks::transient $description $corner netlist.spice title [lrange $instances 0 0] \
             [decks::timing 0.0966 4.0 0.005] {}]
+        set timing [decks::timing 0.0966 4.0 0.005 [char::lead {kind enable slew 0.0966}]]
         lappend lines [list [cell::label $state] [lindex [dict get $enable drives] $index] \
-            [regexp -inline -line {^\.ic v\(z_0\)=\S+} $deck]]
+            [regexp -inline -line {^bpull_0 .*$} $deck] [regexp -inline -line {^vpull_0 .*$} $deck] \
+            [regexp -all -line {^\.ic v\(z_0\)} $deck] [expr {[dict get $timing start] > 1.93}]]
     }
     set lines
-} -result {{A=0 1 {{.ic v(z_0)=0.0}}} {A=1 0 {{.ic v(z_0)=1.08}}}}
+} -result {{A=0 1 {{bpull_0 z_0 0 i=v(pull_0)*(v(z_0)-0.0)}} {{vpull_0 pull_0 0 pwl(0 0 0.4n 0 0.43n 0.00011 1.9n 0.00011 1.93n 0)}} 0 1} {A=1 0 {{bpull_0 z_0 0 i=v(pull_0)*(v(z_0)-1.08)}} {{vpull_0 pull_0 0 pwl(0 0 0.4n 0 0.43n 0.00011 1.9n 0.00011 1.93n 0)}} 0 1}}
 
 # steps of the saved grid decks
 test char-grid-step {every grid deck of the central cells ran at most setup::grid_step and a fifth of its slew} -body {

@@ -58,6 +58,31 @@ test draw-rect-narrow-metal4-height {a Metal4 line one grid step too low is refu
     draw::rect m4 0 0 1.0 [expr {$t(metal_width) - $t(grid)}]
 } -returnCodes error -result {m4 rectangle 0.000 0.000 1.000 0.195 is narrower than metal_width}
 
+# painting recorded in place of Magic's box and paint
+proc box {args} {
+    set ::box $args
+}
+namespace eval magic {}
+proc magic::paint {layer} {
+    lappend ::painted $layer {*}$::box
+}
+
+test draw-contact-span-least {a contact span of contact_size and both Metal1 ends paints the contact inside its Metal1} -body {
+    set ::painted {}
+    draw::contact_span n 1.0 0.50 [expr {0.50 + $t(contact_size) + 2 * $t(metal1_contact_end)}]
+    set ::painted
+} -result {ndc 1.000um 0.550um 1.160um 0.710um m1 1.000um 0.500um 1.160um 0.760um}
+
+test draw-contact-span-short {a contact span one grid step shorter is refused before anything is painted} -body {
+    set ::painted {}
+    list [catch {draw::contact_span p 1.0 0.50 [expr {0.50 + $t(contact_size) + 2 * $t(metal1_contact_end) - $t(grid)}]} message] \
+        $message $::painted
+} -result {1 {a contact whose Metal1 runs from 0.500 to 0.755 is shorter than contact_size and metal1_contact_end at both ends} {}}
+
+test draw-contact-span-reversed {a span given top first is refused} -body {
+    draw::contact_span n 1.0 0.76 0.50
+} -returnCodes error -result {a contact whose Metal1 runs from 0.760 to 0.500 is shorter than contact_size and metal1_contact_end at both ends}
+
 # the side checks need only the cell width that draw::boundary records
 set draw::cell_width 2.40
 

@@ -144,4 +144,77 @@ test cuts-missing {a GDS that cuts.rb cannot read gives no count, which fails} -
     gds_cuts $missing $cases/no_such.gds
 } -returnCodes error -match glob -result {cuts.rb printed no count for *no_such.gds*}
 
+# Metal2 and Via1 of a LEF on a track that the cell leaves free for a line routed across it:
+# Metal2 closer than metal_space to that line, or a Via1 cut under it
+proc free_track_conflicts {file values key} {
+    if {![file isfile $file]} {
+        error "$file: missing"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n\s*MACRO\s+\S+} $text]} {
+        error "$file: no MACRO"
+    }
+    set shapes [lef::shapes $text]
+    if {[dict size $shapes] == 0} {
+        error "$file: no pin or obstruction shapes"
+    }
+    set half [expr {[dict get $values metal_width] / 2.0}]
+    set bottom [expr {[dict get $values $key] - $half}]
+    set top [expr {[dict get $values $key] + $half}]
+    set limits [dict create Metal2 [dict get $values metal_space] Via1 0.0]
+    set conflicts {}
+    dict for {owner list} $shapes {
+        foreach shape $list {
+            lassign $shape layer x1 y1 x2 y2
+            if {![dict exists $limits $layer]} {
+                continue
+            }
+            set gap [expr {max($bottom - $y2, $y1 - $top, 0.0)}]
+            if {$gap < [dict get $limits $layer] - 1e-6 || ($layer eq "Via1" && $gap < 1e-6)} {
+                lappend conflicts [format "%s %s %.3f %.3f %.3f %.3f is %.3f from the line on %s" \
+                    $owner $layer $x1 $y1 $x2 $y2 $gap $key]
+            }
+        }
+    }
+    return $conflicts
+}
+
+# the cells that leave metal2_track_free to a neighbour's bit line
+foreach cell {ns_tbuf_2} {
+    test free-track-$cell "$cell has no Metal2 within metal_space of metal2_track_free and no Via1 on it" -body {
+        free_track_conflicts $root/build/lef/$cell.lef $values metal2_track_free
+    } -result {}
+}
+
+foreach {name expected} {
+    free_below_at_space {}
+    free_below_one_step_closer {{OBS Metal2 1.000 1.175 2.000 1.375 is 0.205 from the line on metal2_track_free}}
+    free_above_at_space {}
+    free_above_one_step_closer {{OBS Metal2 1.000 1.985 2.000 2.185 is 0.205 from the line on metal2_track_free}}
+    free_via_one_step_below {}
+    free_via_one_step_onto {{OBS Via1 1.000 1.395 2.000 1.585 is 0.000 from the line on metal2_track_free}}
+} {
+    test free-track-case-$name "the case $name gives the conflicts expected" -body {
+        free_track_conflicts $cases/$name.lef $values metal2_track_free
+    } -result $expected
+}
+
+test free-track-missing {a missing LEF fails} -body {
+    free_track_conflicts $cases/no_such.lef $values metal2_track_free
+} -returnCodes error -match glob -result {*no_such.lef: missing}
+
+test free-track-garbled {a RECT with three numbers fails} -body {
+    free_track_conflicts $cases/garbled.lef $values metal2_track_free
+} -returnCodes error -match glob -result {line *: RECT without a layer or four numbers}
+
+test free-track-no-macro {a LEF without a macro fails} -body {
+    free_track_conflicts $cases/no_macro.lef $values metal2_track_free
+} -returnCodes error -match glob -result {*no_macro.lef: no MACRO}
+
+test free-track-no-key {a template without the key fails} -body {
+    free_track_conflicts $root/build/lef/ns_tbuf_2.lef [dict remove $values metal2_track_free] metal2_track_free
+} -returnCodes error -match glob -result {key "metal2_track_free" not known in dictionary}
+
 cleanupTests

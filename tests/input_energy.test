@@ -23,7 +23,7 @@ proc labels {plan} {
 proc made_up {inputs function {three_state {}}} {
     set outputs [dict keys $function]
     dict create name ns_case ports [concat $outputs $inputs VDD VSS] inputs $inputs outputs $outputs \
-        function $function three_state $three_state area 1.0
+        function $function three_state $three_state area 1.0 drive 1 loads $::setup::loads
 }
 
 # side states whose edges leave every output still
@@ -270,6 +270,10 @@ test input-energy-fragment-old {saved runs without input energy stop the fragmen
     fragment_from old {lreplace $results 5 5}
 } -match glob -result {1 {char: ns_tinv_1 typ_1p20V_25C: saved runs * hold no input energy; characterise the cell again} 0}
 
+test input-energy-fragment-no-index {saved runs whose cell has no load index stop the fragment, and none is written} -body {
+    fragment_from no_index {lset results 0 [dict remove [lindex $results 0] loads]}
+} -match glob -result {1 {char: ns_tinv_1 typ_1p20V_25C: saved runs * hold no load index; characterise the cell again} 0}
+
 test input-energy-fragment-short {saved input energy short of a slew stops the fragment, and none is written} -body {
     fragment_from short {lreplace $results 5 5 [lrange [lindex $results 5] 0 end-1]}
 } -result {1 {char: ns_tinv_1 typ_1p20V_25C: input energy: no rise energy of A (TE_B=1) at slew 2.5074} 0}
@@ -377,7 +381,7 @@ foreach corner_name {typ_1p20V_25C slow_1p08V_125C} {
         close $channel
         set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output]
         list $status [regexp -all -line {^Warning|^Error} $output] [regexp -inline {cells \d+} $output]
-    } -result {0 0 {{cells 3}}}
+    } -result {0 0 {{cells 6}}}
 }
 
 cleanupTests

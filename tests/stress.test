@@ -10,7 +10,7 @@ file delete -force $scratch
 
 test stress-cells {the row cells come from the [library] list of the configuration} -body {
     list [stress::row_cells $cases/two_cells.toml] [stress::row_cells $root/signoff/nest_slice.toml]
-} -result {{ns_mux2i_gdi_1 ns_tap_1} {ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tap_1}}
+} -result {{ns_mux2i_gdi_1 ns_tap_1} {ns_mux2i_gdi_1 ns_mux2_tg_1 ns_tinv_1 ns_tap_1 ns_tinv_2 ns_tinv_4 ns_tbuf_2}}
 
 test stress-no-cells {a configuration without a cells list stops the generator} -body {
     stress::row_cells $cases/no_cells.toml

@@ -114,6 +114,8 @@ foreach {name key} {
     via_pad_past_data_column diffusion_side
     metal3_track_s_at_side metal3_track_s
     metal3_track_te_b_at_side metal3_track_te_b
+    free_track_on_tap_pad_low metal2_track_free
+    free_track_on_tap_pad_high metal2_track_free
 } {
     test template-$name "the reader refuses $name and names $key" -body {
         refusal [edited $name] $key
@@ -270,5 +272,23 @@ test generator-narrow-metal {a Metal1 line one step narrower than metal1_width s
     lassign [generate [list CELL=ns_mux2i_gdi_1 BUILD=$build RECIPES=$root/tests/cases/generator]] status line
     list $status [string match "*m1 rectangle * is narrower than metal1_width" $line]  [llength [glob -nocomplain -directory $build */*]]
 } -result {1 1 0}
+
+test generator-free-track-metal2 {make_cell stops when Metal2 comes one step within metal_space of the free track, before Magic's DRC and with no view} -body {
+    set build [makeDirectory generator_free_metal2]
+    lassign [generate [list CELL=ns_tbuf_2 BUILD=$build RECIPES=$root/tests/cases/generator_free_track_metal2]] status line
+    list $status $line [llength [glob -nocomplain -directory $build -type f */*]]
+} -match glob -result {1 {make_cell: */ns_tbuf_2.tcl: ns_tbuf_2: Metal2 at 0.480 * um comes within metal_space (0.210) of the line on the free track metal2_track_free at 1.680} 0}
+
+test generator-free-track-at-space {a Metal2 line exactly metal_space from the free track is drawn} -body {
+    set build [makeDirectory generator_free_at]
+    lassign [generate [list CELL=ns_tbuf_2 BUILD=$build RECIPES=$root/tests/cases/generator_free_track_at]] status line
+    list $status [file exists $build/gds/ns_tbuf_2.gds]
+} -result {0 1}
+
+test generator-free-track-via {make_cell stops on a Via1 cut one step onto the free track's line} -body {
+    set build [makeDirectory generator_free_via]
+    lassign [generate [list CELL=ns_tbuf_2 BUILD=$build RECIPES=$root/tests/cases/generator_free_track_via]] status line
+    list $status $line [llength [glob -nocomplain -directory $build -type f */*]]
+} -match glob -result {1 {make_cell: */ns_tbuf_2.tcl: ns_tbuf_2: Via1 at * um lies under the line on the free track metal2_track_free at 1.680} 0}
 
 cleanupTests

@@ -30,9 +30,11 @@ proc position {values point where} {
     return $index
 }
 
-# one table of a timing group at the point, index from the table itself
-proc point_entry {body table where} {
-    global slew load
+# one table of a timing group at the point, index from the table itself; a drive-N cell, whose
+# name ends in N, is read at N times the load
+proc point_entry {body table where {drive 1}} {
+    global slew
+    set load [expr {$drive * $::load}]
     set tables [lmap {name inner} [groups $body $table] {set inner}]
     if {[llength $tables] != 1} {
         error "$where: [llength $tables] $table tables"
@@ -73,8 +75,9 @@ proc library_delays {file} {
                 if {[dict exists $delays $cell $key]} {
                     error "$where: twice"
                 }
-                dict set delays $cell $key [list [point_entry $timing cell_rise $where] \
-                    [point_entry $timing cell_fall $where]]
+                set drive [expr {[regexp {_([0-9]+)$} $cell -> number] ? $number : 1}]
+                dict set delays $cell $key [list [point_entry $timing cell_rise $where $drive] \
+                    [point_entry $timing cell_fall $where $drive]]
             }
         }
     }
@@ -325,6 +328,14 @@ test verilog-write-small-compare {the written small models match both small libr
 test verilog-write-load-first {a template with the load as variable_1 and no index in its tables gives the same paths} -body {
     set output [file join $scratch load_first.v]
     lassign [write_models $output $cases/typ_load_first.lib $cases/slow.lib {ns_tinv_1 ns_tap_1}] status printed
+    list $status [expr {[lsearch -all -inline -regexp [split [read_text $output] \n] {=>}]
+        eq [lsearch -all -inline -regexp [split [read_text [file join $scratch small.v]] \n] {=>}]}]
+} -result {0 1}
+
+
+test verilog-write-drive-two {tables that state their own load index, twice the template's as a drive-2 cell's, are read at the template's position of 0.0234 pF} -body {
+    set output [file join $scratch drive_two.v]
+    lassign [write_models $output $cases/drive_two.lib $cases/slow.lib {ns_tinv_1 ns_tap_1}] status printed
     list $status [expr {[lsearch -all -inline -regexp [split [read_text $output] \n] {=>}]
         eq [lsearch -all -inline -regexp [split [read_text [file join $scratch small.v]] \n] {=>}]}]
 } -result {0 1}

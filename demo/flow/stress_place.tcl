@@ -51,6 +51,7 @@ proc stress_free {taken row_name x width} {
 # last step, so that no copy lands outside the range
 set taken [dict create]
 set placed 0
+set plan_places {}
 foreach line $lines {
     if {[string index $line 0] eq "#"} {
         continue
@@ -88,6 +89,7 @@ foreach line $lines {
                 $inst setOrient [dict get {R0,N R0 R0,FN MY MX,N MX MX,FN R180} $orient,$flip]
                 $inst setLocation $x $row_y
                 $inst setPlacementStatus FIRM
+                lappend plan_places [join [list $name $x $row_y [$inst getOrient]] \t]
                 set done 1
                 break
             }
@@ -104,4 +106,7 @@ foreach line $lines {
     }
     incr placed
 }
+set channel [open [file join [file dirname $plan_file] placed.tsv] w]
+puts $channel [join $plan_places \n]
+close $channel
 puts "stress_place: $placed copies fixed under [llength [dict get $stripes VDD]] VDD and [llength [dict get $stripes VSS]] VSS stripes"

@@ -1,0 +1,5 @@
+library (case) {
+  cell (x) {
+    comment : "open
+  }
+}

@@ -1,0 +1,5 @@
+* two devices in parallel with different lengths are not fingers of one device
+.subckt ns_tinv_2 Z A TE_B VDD VSS
+X0 VSS te stack_n VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 stack_n te VSS VSS sg13_lv_nmos w=0.74u l=0.26u
+.ends

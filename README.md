@@ -10,8 +10,15 @@ nest-slice is a library of bit-sliced datapath cells for IHP SG13G2: GDI and tra
 | ns_mux2_tg_1 | X = S ? A1 : A0, a select inverter, two transmission gates and a two-stage output buffer | 10 | 10 | sg13g2_mux2_1 |
 | ns_tinv_1 | Z = TE_B ? z : !A, an enable inverter and a stacked inverter | 6 | 5 | sg13g2_einvn_2 |
 | ns_tap_1 | slice end and tap, each rail stitched to its own Metal4 strap | 0 | 3 | none |
+| ns_tinv_2 | as ns_tinv_1, with the stack in two fingers | 6 | 8 | sg13g2_einvn_2 |
+| ns_tinv_4 | as ns_tinv_1, with the stack in four fingers | 6 | 12 | sg13g2_einvn_4 |
+| ns_tbuf_2 | Z = TE_B ? z : A, an input inverter, an enable inverter and a stacked inverter in two fingers | 8 | 9 | sg13g2_ebufn_2 |
 
 Data pins (A0, A1, A, Y, X, Z) are on Metal2 on the template's horizontal tracks, the select S and the enable TE_B are on Metal3 on their vertical tracks, and VDD and VSS are the Metal1 rails. In ns_mux2_tg_1 the two transmission gates share their select columns, so A0 and A1 change bands between the outer columns. A1 rises on Metal2 at the right column and A0 falls one column further right, which lets both stay on one Metal2 layer. Device sizes and their reasons are in cells/topology.tsv.
+
+In ns_tinv_2 and ns_tinv_4 the stack's enable gates stand in pairs around shared rail contacts and its A gates in pairs around shared Z contacts, with the internal node contacted between the pairs and joined by Metal1 bars along the bands' outer edges. Every finger of a stack device then has the same gate, bulk and diffusion nets, so the schematic gives each stack device once with its total width and ng (w=1.48u ng=2 for two fingers of 0.74 um), as the kit's CDL does. signoff's lvs matches that form and the m=2 form against Magic's extraction, and refuses ng=2 with the width of one finger. Magic extracts each finger as a device of its own, so the topology counts merge devices that share model, gate, bulk and both diffusion nets. Both cells draw from gen/cells/ns_tinv_2.tcl, which takes the finger count from the drive in the cell's name.
+
+In ns_tbuf_2 the inverters share one strip and the stack another. The stack's enable fingers sit either side of its rail contact and its data fingers either side of Z, so each pair is joined in GatPoly across that contact. The three stack_n contacts and two of the stack_p contacts are joined by Metal1 inside the bands, past contacts shortened at the other end. The schematic gives each stack device as the kit does (w=1.48u ng=2 for the N devices), which signoff's lvs matches against the two fingers that Magic extracts, and the topology counts take parallel fingers as one device. The Metal2 track metal2_track_free (1.68 um) is left free across the whole cell, so that ns_bus2x8 can carry the other driver's bit line over it. It is one of the two tracks that clear a tap column's strap pads. The inverted input a_n and TE_B take the tracks either side of it, and the generator stops if any Metal2 comes within metal_space of its line or any Via1 lies under it. A runs along its track from its via to half metal_space short of the right side, and Z from the same distance off the left side to its via. A short pin would leave the router no column on it, because a_n above A and stack_p below Z leave no room for a via's Metal2 and under a power stripe the grid's pads close off the other side. The long A pin adds its coupling to a_n to A's pin capacitance.
 
 Every cell stays clean under a block's power grid, which drops a via stack on each rail under a TopMetal1 stripe at any x. Metal2 and Metal4 keep 0.355 um from a bit edge and Metal3 0.31 um, whatever their net. In ns_tap_1 each strap stops 0.355 um short of both rails (metal4_strap_end) and joins its own rail through a Via1 to Via3 stack that stands 0.5 um off the rail, so that its pads and cuts keep their spaces from the grid's on the same rail. A strap that ran into its own rail merged with the grid's Metal4 pad of the same net by a sliver or stopped just past its end, which the kit's deck flags as M4.a and M4.b. The LEF gives every Via1, Via2 and Via3 cut, in the port of the pin it belongs to or as OBS, because Magic's LEF writer leaves cuts out and a router that cannot see them puts its own vias beside them. Everything not built yet is listed in signoff/pending.
 
@@ -26,7 +33,7 @@ The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts i
 
 ## Characterisation
 
-`make lib` characterises ns_mux2i_gdi_1, ns_mux2_tg_1 and ns_tinv_1 at typ_1p20V_25C and slow_1p08V_125C (the corners of signoff/nest_slice.limits.toml) on the netlists that `signoff extract` writes, and merges the fragments build/lib/CELL.CORNER.lib into build/lib/ns_typ_1p20V_25C.lib and build/lib/ns_slow_1p08V_125C.lib. The characteriser is Tcl (char/char.tcl) driving ngspice. Each run has its own folder under build/char/CELL/CORNER/ with a .spiceinit that sets one thread and loads the kit's OSDI models by absolute path, so HOME and PDK are never read. At most `nproc` runs go at once, fewer when NS_JOBS is set.
+`make lib` characterises ns_mux2i_gdi_1, ns_mux2_tg_1, ns_tinv_1, ns_tinv_2, ns_tinv_4 and ns_tbuf_2 at typ_1p20V_25C and slow_1p08V_125C (the corners of signoff/nest_slice.limits.toml) on the netlists that `signoff extract` writes, and merges the fragments build/lib/CELL.CORNER.lib into build/lib/ns_typ_1p20V_25C.lib and build/lib/ns_slow_1p08V_125C.lib. The characteriser is Tcl (char/char.tcl) driving ngspice. Each run has its own folder under build/char/CELL/CORNER/ with a .spiceinit that sets one thread and loads the kit's OSDI models by absolute path, so HOME and PDK are never read. At most `nproc` runs go at once, fewer when NS_JOBS is set.
 
 The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with 0.001 pF and 0.3 pF, one deck for each load, and only the states that are slowest in delay or in slew at one of the two points are run over the grid. A state within a thousandth (or 0.1 ps) of the first is a tie, since a pin that the arc isolates gives the same figures to the fifth digit (A1 of ns_mux2_tg_1 while S selects A0). Each table entry takes its delay and energies from the chosen state with the slowest delay and its slew from the slowest slew of the chosen states, because the other state's edge can be the slower one at light loads. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. ns_tinv_1 has three_state_enable and three_state_disable arcs from TE_B. An enable edge starts with Z held at the rail opposite the one it drives through the operating point (`.ic`), because the off state leaves Z floating wherever its stacks leak it (0.835 V with A = 1 at slow_1p08V_125C). The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled.
 
@@ -42,11 +49,14 @@ Against the libraries that whole-window decks with every load on the lightest lo
 | leakage | DC operating point in every input state, from every source; Z of ns_tinv_1 held at each rail when off |
 | internal_power | energy from VDD over 10 ns from the input edge, less the leakage of the start and end states, less the load's CV^2 in the share that VDD delivered |
 | input internal_power | for each input, every side state in which its edges leave each output still (a data pin while the other is selected, S with A0 = A1, A of ns_tinv_1 with TE_B high): energy from VDD over 10 ns from the edge, less the leakage of the start and end states, with each output on 0.001 pF, at each of the seven input transitions, as rise_power and fall_power over input transition with a when for the state |
+| load index | the kit's 0.001 to 0.3 pF for a drive-1 cell, and N times that for a drive-N cell, whose name ends in N (0.002 to 0.6 pF at drive 2, 0.004 to 1.2 pF at drive 4), stated in each of its tables and in the Liberty's comment |
 | max_capacitance | the load at which the slowest output slew at slow_1p08V_125C reaches 2.5074 ns, used at both corners |
 
 The 10 ns window is stated in the Liberty's comment. Every output edge within its max_capacitance settles inside it, but the GDI mux's restoring inverter still draws current while its node creeps, so the window bills part of that current. signoff's arcs check leaves it out, and that item is on signoff/pending.
 
 Beside each fragment, build/char/CELL/CORNER/ holds energy.tsv (with the energy from every source, data and select drivers included, less the load's CV^2, the time each output took to settle, and the current still flowing at the window's end), capacitance.tsv, input_energy.tsv (the supply, leakage and internal energy of each input edge that leaves the outputs still), leakage.tsv and max_capacitance.tsv for the datasheets, and seconds, the time of the run. The runs of each cell and corner (`tclsh char/char.tcl run CELL CORNER`) are independent make targets, so `make -j2 lib` overlaps them. `tclsh char/char.tcl fragment CELL CORNER` writes a fragment from the saved runs without ngspice, the slow corner's first since it sets max_capacitance. `make views` copies the merged libraries into lib/.
+
+`make compare` writes reports/drivers_vs_kit.md from lib/ and the kit's sg13g2_stdcell Liberty of each corner (char/compare.tcl). It sets each tri-state driver beside its nearest kit cell at the kit's index slew of 0.0966 ns and N times 0.0234 pF for a drive-N cell, read off both tables by straight lines between index points: area, the largest delay and slew over the A to Z and enable arcs, pin capacitances, and leakage with the driver on and off. In the run that made the committed libraries ns_tinv_2, ns_tinv_4 and ns_tbuf_2 come to 1.10, 1.10 and 1.12 of their kit cells' worst delay at typ_1p20V_25C and 1.10, 1.10 and 1.03 at slow_1p08V_125C, in 0.89, 0.92 and 0.90 of the area, and their max_capacitance at slow_1p08V_125C is 0.351, 0.702 and 0.351 pF.
 
 ## Verilog
 
@@ -87,19 +97,19 @@ The planted faults are patches in tests/faults/, each with a narrow build, and s
 
 ## ns_demo
 
-ns_demo is a four-bit datapath in which kit flip-flops drive the select of every ns_mux2i_gdi_1 and ns_mux2_tg_1 and the enable of every ns_tinv_1, and two ns_tinv_1 per bit share a line that a flip-flop samples (demo/README.md gives its ports). Beside this working logic it holds copies of every row cell of signoff/nest_slice.toml under the TopMetal1 stripes of the platform's grid, where the grid drops a via stack on every rail. Each cell's left edge steps one site at a time from one cell width left of a stripe to the stripe's right edge, in the four orientations and under stripes of both nets, because a cell can be clean at one offset from such a stack and fail at another. The copies are chained from kit flip-flops to a kit flip-flop, so every pin is connected.
+ns_demo is a four-bit datapath in which kit flip-flops drive the select of every mux and the enable of every tri-state driver. In each bit an ns_tinv_1 and an ns_tinv_2 share one line and an ns_tbuf_2 and an ns_tinv_4 share a second, and flip-flops sample both lines (demo/README.md gives its ports). Beside this working logic it holds copies of every row cell of signoff/nest_slice.toml under the TopMetal1 stripes of the platform's grid, where the grid drops a via stack on every rail. Each cell's left edge steps one site at a time from one cell width left of a stripe to the stripe's right edge, in the four orientations and under stripes of both nets, because a cell can be clean at one offset from such a stack and fail at another. The copies are chained from kit flip-flops to a kit flip-flop, so every pin is connected.
 
 `make demo` generates the copies (demo/stress.tcl), places and routes the block with OpenROAD-flow-scripts on the ihp-sg13g2 platform, with the project's LEF, GDS and typical Liberty from build/, in build/demo/, and writes reports/demo_timing.md from the routed database at typ_1p20V_25C. signoff's routed check runs the kit's DRC and LVS decks on build/demo/6_final.gds and 6_final.odb and requires every row cell of the library in it.
 
 | figure | value |
 |---|---|
-| die, core | 240 um by 240 um, core set from 17.5 um to 222.5 um |
-| project cells, working logic | 4 ns_mux2i_gdi_1, 4 ns_mux2_tg_1, 8 ns_tinv_1, 4 ns_tap_1 |
-| project cells, copies under the stripes | 80 ns_mux2i_gdi_1, 120 ns_mux2_tg_1, 80 ns_tinv_1, 64 ns_tap_1 (half under each net) |
-| kit cells | 167 (29 sg13g2_dfrbpq_1), 2854.05 um2, and fill |
+| die, core | 320 um by 400 um, core set from 17.5 um to 302.5 um and 382.5 um |
+| project cells, working logic | 4 each of ns_mux2i_gdi_1, ns_mux2_tg_1, ns_tinv_1, ns_tinv_2, ns_tinv_4, ns_tbuf_2 and ns_tap_1 |
+| project cells, copies under the stripes | 80 ns_mux2i_gdi_1, 120 ns_mux2_tg_1, 80 ns_tinv_1, 104 ns_tinv_2, 136 ns_tinv_4, 112 ns_tbuf_2, 64 ns_tap_1 (half under each net) |
+| kit cells | 250 (34 sg13g2_dfrbpq_1), 3864.67 um2, and fill |
 | clock period | 2.0 ns |
-| worst setup slack | 0.928 ns (the copies' chains are not timed) |
-| worst hold slack | 0.287 ns |
+| worst setup slack | 0.831 ns (the copies' chains are not timed) |
+| worst hold slack | 0.310 ns |
 | `make demo` under `taskset -c 0,1` | 3 min 35 s (214.9 s, in `make bench` at commit 260aff2), against the 6 min budget |
 
 These figures come from reports/demo_timing.md as written by `make demo` for this commit. The block is not signed off as a block; its timing is for information.
