@@ -1,4 +1,4 @@
-<!-- written by char/compare.tcl (make compare) from lib/ at commit 3c1bdeb and the kit's sg13g2_stdcell Liberty -->
+<!-- written by char/compare.tcl (make compare) from lib/ at commit 1381162 and the kit's sg13g2_stdcell Liberty -->
 
 # Tri-state drivers against the kit
 
