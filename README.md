@@ -110,10 +110,10 @@ ns_demo is a four-bit datapath in which kit flip-flops drive the select of every
 | clock period | 2.0 ns |
 | worst setup slack | 0.831 ns (the copies' chains are not timed) |
 | worst hold slack | 0.310 ns |
-| `make demo` under `taskset -c 0,1` | 3 min 35 s (214.9 s, in `make bench` at commit 260aff2), against the 6 min budget |
+| `make demo` under `taskset -c 0,1` | 10 min 27 s (627.1 s, in `make bench` at commit 61a06bd), against the 6 min budget, which it misses (signoff/pending) |
 
 These figures come from reports/demo_timing.md as written by `make demo` for this commit. The block is not signed off as a block; its timing is for information.
 
 ## Bench
 
-`make bench` deletes build/ and times CI's steps from a clean build under `taskset -c 0,1` with NS_JOBS=2: `make cells`, `make extract`, the characterisation with the merge and the Verilog as `make -j2 lib verilog` with NS_JOBS=1 (two runs at once with one ngspice each, so neither core waits at the end of a run), `make demo`, the project's tests and `make signoff`. It prints each step's time and writes reports/bench.md with the date and commit of the run, the time of each step against the specification's budget, and each cell's characterisation time, area and max_capacitance. The budgets are measured there and never asserted in tests. The run at commit 260aff2 characterised the three central cells at both corners in 3.5 min (211.2 s), against 4.3 min (256.9 s) at commit 030598c and 9.3 min before the load groups; three trial runs of the same code on two cores in the hour before took 197 s to 218 s.
+`make bench` deletes build/ and times CI's steps from a clean build under `taskset -c 0,1` with NS_JOBS=2: `make cells`, `make extract`, the characterisation with the merge and the Verilog as `make -j2 lib verilog` with NS_JOBS=1 (two runs at once with one ngspice each, so neither core waits at the end of a run), `make demo`, the project's tests and `make signoff`. It prints each step's time and writes reports/bench.md with the date and commit of the run, the time of each step against the specification's budget, and each cell's characterisation time, area and max_capacitance. The budgets are measured there and never asserted in tests. The run at commit 260aff2 characterised the three central cells at both corners in 3.5 min (211.2 s), against 4.3 min (256.9 s) at commit 030598c and 9.3 min before the load groups; three trial runs of the same code on two cores in the hour before took 197 s to 218 s. With ns_tinv_2, ns_tinv_4 and ns_tbuf_2 the run at commit 61a06bd characterised six cells in 9.0 min (542.5 s) and routed ns_demo in 10.5 min (627.1 s).

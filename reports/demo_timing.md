@@ -1,6 +1,6 @@
 # ns_demo timing at typ_1p20V_25C
 
-Written by demo/flow/timing.tcl in `make demo` at commit 3c1bdeb with uncommitted changes, from build/demo/6_final.odb with the flow's own constraints and parasitics (6_final.sdc, 6_final.spef), the platform's typical Liberty and build/lib/ns_typ_1p20V_25C.lib. The figures are for information and are not a sign-off of the block.
+Written by demo/flow/timing.tcl in `make demo` at commit 61a06bd, from build/demo/6_final.odb with the flow's own constraints and parasitics (6_final.sdc, 6_final.spef), the platform's typical Liberty and build/lib/ns_typ_1p20V_25C.lib. The figures are for information and are not a sign-off of the block.
 
 | figure | value |
 |---|---|
