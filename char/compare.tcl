@@ -100,8 +100,9 @@ proc compare::cell {library path name} {
 }
 
 # the largest delay (cell_rise, cell_fall) or slew (rise_ and fall_transition) of a cell's
-# combinational and enable arcs at the point, with the arc that gives it
-proc compare::worst {library path name kinds slew load} {
+# combinational and enable arcs at the point, with the arc that gives it; a table is read at the
+# load plus its kind's shift, where a table's index holds more than the external load
+proc compare::worst {library path name kinds slew load {shifts {}}} {
     set best ""
     foreach pin [liberty_reader::children [cell $library $path $name] pin] {
         foreach timing [liberty_reader::children $pin timing] {
@@ -114,7 +115,8 @@ proc compare::worst {library path name kinds slew load} {
                     set label "[liberty_reader::attribute $timing related_pin] $kind"
                     set context "$path: $name [dict get $pin name] $label"
                     lassign [table_of $library $group $context] index_1 index_2 rows
-                    set value [interpolate $index_1 $index_2 $rows $slew $load $context]
+                    set shift [expr {[dict exists $shifts $kind] ? [dict get $shifts $kind] : 0.0}]
+                    set value [interpolate $index_1 $index_2 $rows $slew [expr {$load + $shift}] $context]
                     if {$best eq "" || $value > [lindex $best 0]} {
                         set best [list $value $label]
                     }
@@ -126,6 +128,25 @@ proc compare::worst {library path name kinds slew load} {
         error "$path: $name has no [join $kinds { or }] at all"
     }
     return $best
+}
+
+# the kit indexes a three-state output's tables by the external load plus the output's own
+# capacitance for that edge (sg13g2_einvn_2's first rise point is 0.001 pF plus its Z
+# rise_capacitance of 0.00456375 pF), while the project's tables take the external load alone
+proc compare::own_shifts {library path name pin} {
+    set found [liberty_reader::children [cell $library $path $name] pin $pin]
+    if {[llength $found] != 1} {
+        error "$path: $name has [llength $found] pins $pin, not one"
+    }
+    set shifts {}
+    foreach edge {rise fall} {
+        set value [liberty_reader::attribute [lindex $found 0] ${edge}_capacitance]
+        if {![pool::number $value]} {
+            error "$path: $name pin $pin ${edge}_capacitance '$value' is not a number"
+        }
+        lappend shifts cell_$edge $value ${edge}_transition $value
+    }
+    return $shifts
 }
 
 proc compare::capacitance {library path name pin} {
@@ -178,9 +199,10 @@ proc compare::row {ours ours_path kit kit_path name kit_name corner} {
     set area [liberty_reader::attribute $ours_cell area]
     set kit_area [liberty_reader::attribute $kit_cell area]
     lassign [worst $ours $ours_path $name {cell_rise cell_fall} $slew $point] delay delay_arc
-    lassign [worst $kit $kit_path $kit_name {cell_rise cell_fall} $slew $point] kit_delay
+    set shifts [own_shifts $kit $kit_path $kit_name Z]
+    lassign [worst $kit $kit_path $kit_name {cell_rise cell_fall} $slew $point $shifts] kit_delay
     lassign [worst $ours $ours_path $name {rise_transition fall_transition} $slew $point] transition
-    lassign [worst $kit $kit_path $kit_name {rise_transition fall_transition} $slew $point] kit_transition
+    lassign [worst $kit $kit_path $kit_name {rise_transition fall_transition} $slew $point $shifts] kit_transition
     lassign [leakage $ours $ours_path $name TE_B] on off
     lassign [leakage $kit $kit_path $kit_name TE_B] kit_on kit_off
     list $name $kit_name $corner [figure $area %.3f]/[figure $kit_area %.3f] \
@@ -194,7 +216,7 @@ proc compare::row {ours ours_path kit kit_path name kit_name corner} {
 proc compare::report {rows commit} {
     set lines [list "<!-- written by char/compare.tcl (make compare) from lib/ at commit $commit and the kit's sg13g2_stdcell Liberty -->" ""]
     lappend lines "# Tri-state drivers against the kit" ""
-    lappend lines "Each figure is ours/the kit's, at 0.0966 ns and N times 0.0234 pF for a drive-N cell, read off each table by straight lines between its index points. Delay and slew are the largest over the A to Z and enable arcs. Capacitance is in fF and leakage in pW, the mean over the states with the driver on (TE_B low) and off (TE_B high); the kit's Liberty gives no state with the driver off." ""
+    lappend lines "Each figure is ours/the kit's, at 0.0966 ns and N times 0.0234 pF for a drive-N cell, read off each table by straight lines between its index points, the kit's at that load plus its Z capacitance for the edge, since its three-state tables are indexed so. Delay and slew are the largest over the A to Z and enable arcs. Capacitance is in fF and leakage in pW, the mean over the states with the driver on (TE_B low) and off (TE_B high); the kit's Liberty gives no state with the driver off." ""
     lappend lines "| cell | kit cell | corner | load (pF) | area (um2) | worst delay (ns) | ratio | worst arc | worst slew (ns) | A (fF) | TE_B (fF) | leakage on (pW) | leakage off (pW) |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {

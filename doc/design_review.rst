@@ -406,3 +406,43 @@ Every finding is listed once below with the test or run that covers it. A test t
      - medium
      - stress_place.tcl writes where it put each copy, and demo/flow/refix_copies.tcl, run after global and after detailed route, fixes again a copy that stands there and stops the flow for one that moved.
      - ``make demo`` (refix_copies prints how many it fixed again) and timing.tcl's check of every copy.
+   * - The kit's three-state load axis (fresh review of the drive-N cells and the enable start)
+     - sg13g2_einvn_2, einvn_4 and ebufn_2 index Z's tables by the external load plus Z's own capacitance of that edge (einvn_2's first rise point is 0.001 pF plus 0.00456 pF), while the project's tables take the external load and also list Z's capacitance, which OpenSTA adds to the net; reports/drivers_vs_kit.md read both at N times 0.0234 pF and gave 1.10, 1.10 and 1.12 of the kit's worst delay at typ.
+     - high
+     - The comparison now reads the kit's tables at the external load plus its Z capacitance for the edge, which gives 1.01, 1.01 and 1.00 at typ and 1.03, 1.03 and 0.92 at slow. The project's own tables still take the external load, as the specification's index (0.002 to 0.6 pF at drive 2) and signoff's arcs check define it, so OpenSTA counts Z's own capacitance once more; that is for the specification to settle with the datasheets.
+     - tests/compare.test (compare-worst-shift, compare-own-shifts, compare-own-shifts-missing) and reports/drivers_vs_kit.md.
+   * - The demo over its budget
+     - With 696 copies under the stripes the die grew to 320 by 400 um and ``make demo`` took 10.5 min under ``taskset -c 0,1`` against 6 min.
+     - high
+     - None yet: the stress rows cover every site offset in four orientations under both nets, and fewer copies would test less; the row open:bench:demo_budget holds the figure.
+     - ``make bench`` (reports/bench.md).
+   * - Tri-state rules named after ns_tinv_1
+     - The plan named only ns_tinv_1 for the enable and disable arcs, Z's capacitance with the driver off, off-state leakage and the whole-window decks, and still described the hold through ``.ic``.
+     - high
+     - None needed in the characteriser, which takes all of them from a cell's three_state function in cells/topology.tsv; the README now names every three-state cell and describes the pull.
+     - signoff's liberty and arcs checks on ns_tinv_2, ns_tinv_4 and ns_tbuf_2.
+   * - Drive-N points past the window
+     - ns_tinv_2 at slow, 2.5074 ns, 0.6 pF: Z reaches 98% of vdd 12.64 ns after the ramp starts, past the 10 ns window; ns_tinv_4 at 1.2 pF the same.
+     - medium
+     - None yet, as for the GDI mux's points past max_capacitance: these lie past max_capacitance (0.351 pF and 0.702 pF), the transient runs until the output settles, and the energy takes only the share of the load's charge that VDD delivered in the window. The compare loads already come from the cell's own index.
+     - Not covered by a test yet (order of work 9).
+   * - Coupling on ns_tbuf_2's long A pin
+     - A's charge over swing is 4.47 fF at typ, 2.75 fF with the 0.862 fF from A to a_n taken out, against 2.66 fF for the kit's ebufn_2.
+     - medium
+     - None yet: putting a static net (TE_B) on the track beside A, or a_n short in Metal1 along the pin, is for the study with the bus macro's loads.
+     - signoff's arcs check on A's capacitance, and reports/drivers_vs_kit.md.
+   * - Shared lines in ns_demo
+     - Two drivers of a line with enables from separate flip-flops could fight or float.
+     - low
+     - None needed: each pair's enables are one flip-flop's output and its inverse, so exactly one driver of each line is on, from reset on; an Icarus bench that holds that is order of work 8.
+     - The Icarus run (order of work 8).
+   * - The pull released before an enable edge
+     - The release is a new piecewise-linear corner, and nothing reads Z at the edge. The reviewer's decks found the drift after release harmless (10.3 mV 48 ns after release at 2 fF, slow).
+     - low
+     - None yet: no run has aborted on the release; a read of Z at the edge with a stop past 1% of vdd is not there yet.
+     - Not covered by a test yet.
+   * - The free track's keep-out
+     - Metal2 measured from the free track's centre line by metal_space alone would sit 0.11 um from a bit line's edge.
+     - low
+     - None needed: the generator keeps other Metal2 half the wire width plus metal_space (0.315 um) from the centre.
+     - tests/grid.test (the free track at the space and one grid step past it).

@@ -65,6 +65,20 @@ test compare-worst-short {a table with a short row fails, naming cell, pin and a
     compare::worst [parse short_row.lib] short_row.lib ns_case_2 {cell_fall} 0.15 0.03
 } -returnCodes error -result {short_row.lib: ns_case_2 Z A cell_fall: a row of 1 values for 2 loads}
 
+
+test compare-worst-shift {a table read at the load plus its kind's shift, as the kit's three-state tables are} -body {
+    list [compare::worst [parse two_arcs.lib] two_arcs.lib ns_case_2 {cell_fall} 0.15 0.02 {cell_fall 0.01}] \
+        [compare::worst [parse two_arcs.lib] two_arcs.lib ns_case_2 {cell_fall} 0.15 0.03]
+} -result {{6.0 {A cell_fall}} {6.0 {A cell_fall}}}
+
+test compare-own-shifts {the shifts are the output's own rise and fall capacitance, each for its own edge} -body {
+    compare::own_shifts [parse two_arcs.lib] two_arcs.lib ns_case_2 Z
+} -result {cell_rise 0.004 rise_transition 0.004 cell_fall 0.005 fall_transition 0.005}
+
+test compare-own-shifts-missing {an output without its rise capacitance fails} -body {
+    compare::own_shifts [parse short_row.lib] short_row.lib ns_case_2 Z
+} -returnCodes error -result {short_row.lib: ns_case_2 pin Z rise_capacitance '' is not a number}
+
 # leakage with the driver on and off
 test compare-leakage {the mean of the states with TE_B low, and of those with it high} -body {
     compare::leakage [parse two_arcs.lib] two_arcs.lib ns_case_2 TE_B

@@ -29,6 +29,8 @@ library (case) {
     }
     pin (Z) {
       direction : output;
+      rise_capacitance : 0.004;
+      fall_capacitance : 0.005;
       timing () {
         related_pin : "A";
         timing_type : combinational;

@@ -35,7 +35,7 @@ The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts i
 
 `make lib` characterises ns_mux2i_gdi_1, ns_mux2_tg_1, ns_tinv_1, ns_tinv_2, ns_tinv_4 and ns_tbuf_2 at typ_1p20V_25C and slow_1p08V_125C (the corners of signoff/nest_slice.limits.toml) on the netlists that `signoff extract` writes, and merges the fragments build/lib/CELL.CORNER.lib into build/lib/ns_typ_1p20V_25C.lib and build/lib/ns_slow_1p08V_125C.lib. The characteriser is Tcl (char/char.tcl) driving ngspice. Each run has its own folder under build/char/CELL/CORNER/ with a .spiceinit that sets one thread and loads the kit's OSDI models by absolute path, so HOME and PDK are never read. At most `nproc` runs go at once, fewer when NS_JOBS is set.
 
-The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with 0.001 pF and 0.3 pF, one deck for each load, and only the states that are slowest in delay or in slew at one of the two points are run over the grid. A state within a thousandth (or 0.1 ps) of the first is a tie, since a pin that the arc isolates gives the same figures to the fifth digit (A1 of ns_mux2_tg_1 while S selects A0). Each table entry takes its delay and energies from the chosen state with the slowest delay and its slew from the slowest slew of the chosen states, because the other state's edge can be the slower one at light loads. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. ns_tinv_1 has three_state_enable and three_state_disable arcs from TE_B. An enable edge starts with Z held at the rail opposite the one it drives through the operating point (`.ic`), because the off state leaves Z floating wherever its stacks leak it (0.835 V with A = 1 at slow_1p08V_125C). The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled.
+The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with the lightest and the heaviest load of the cell's index (0.001 pF and 0.3 pF at drive 1), one deck for each load, and only the states that are slowest in delay or in slew at one of the two points are run over the grid. A state within a thousandth (or 0.1 ps) of the first is a tie, since a pin that the arc isolates gives the same figures to the fifth digit (A1 of ns_mux2_tg_1 while S selects A0). Each table entry takes its delay and energies from the chosen state with the slowest delay and its slew from the slowest slew of the chosen states, because the other state's edge can be the slower one at light loads. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. Every cell with a three-state output (ns_tinv_1, ns_tinv_2, ns_tinv_4 and ns_tbuf_2) has three_state_enable and three_state_disable arcs from TE_B. Before an enable edge Z is pulled to the rail opposite the one it drives, from 0.4 ns to 1.9 ns through a conductance with a 0.1 ns time constant on its load, and let go 30 ps later, and the edge starts 2 ns plus half its ramp after the operating point. The off state alone leaves Z floating wherever its stacks leak it (0.835 V with A = 1 at slow_1p08V_125C), and Z held at the rail through the operating point instead left the off stack at its DC charge, which read ns_tinv_2's enable rise at 2.5074 ns and 2 fF 68% slow against signoff's arcs check. The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled.
 
 Each deck's maximum step is at most a fifth of its fastest edge, input or output, and at most 15 ps in a grid deck, because the internal edges of a buffered cell stay fast under a heavy load. Against a 2 ps step, 33 ps moved ns_mux2_tg_1's delays at 0.174 ns and 0.108 pF by 5 ps (1.2%), and 18 ps moved its select arc at 0.0648 pF by 2.9 ps (1.0%). The loads of each slew are split into the decks that cost least, and the step of each comes from its own fastest edge, estimated on a straight line in load between the compare points (half of that below the compare slew, and above it all of it at the lightest load and half of it at the others, whose coarser steps moved delays by 1.4% at a fifth). A deck's time is estimated as 0.15 ms for each instance and step plus 0.5 s for the deck (loading the models took 0.21 s on an idle core, and each instance of the cell 0.024 s more). Decks of one slew and kind then run together wherever one deck costs less than two by the same estimate, on the finer step and the longer interval of the two. Each member's results are read back under its own instance numbers, so a member whose result failed goes round again while the others keep theirs, and a run that aborted sends every member round again alone. Every transient runs with `.option method=gear`, because the trapezoidal rule left the supply current ringing at tens of nA long after the edges (ns_mux2_tg_1's select arc read 12.8 nA above its end state's leakage at 10 ns), which the tests below took for a current still flowing. A deck whose edges are faster than its step runs again with a finer step, and one whose outputs have not settled within 2% of vdd runs again with a longer transient, at most four times in all.
 
@@ -56,7 +56,7 @@ The 10 ns window is stated in the Liberty's comment. Every output edge within it
 
 Beside each fragment, build/char/CELL/CORNER/ holds energy.tsv (with the energy from every source, data and select drivers included, less the load's CV^2, the time each output took to settle, and the current still flowing at the window's end), capacitance.tsv, input_energy.tsv (the supply, leakage and internal energy of each input edge that leaves the outputs still), leakage.tsv and max_capacitance.tsv for the datasheets, and seconds, the time of the run. The runs of each cell and corner (`tclsh char/char.tcl run CELL CORNER`) are independent make targets, so `make -j2 lib` overlaps them. `tclsh char/char.tcl fragment CELL CORNER` writes a fragment from the saved runs without ngspice, the slow corner's first since it sets max_capacitance. `make views` copies the merged libraries into lib/.
 
-`make compare` writes reports/drivers_vs_kit.md from lib/ and the kit's sg13g2_stdcell Liberty of each corner (char/compare.tcl). It sets each tri-state driver beside its nearest kit cell at the kit's index slew of 0.0966 ns and N times 0.0234 pF for a drive-N cell, read off both tables by straight lines between index points: area, the largest delay and slew over the A to Z and enable arcs, pin capacitances, and leakage with the driver on and off. In the run that made the committed libraries ns_tinv_2, ns_tinv_4 and ns_tbuf_2 come to 1.10, 1.10 and 1.12 of their kit cells' worst delay at typ_1p20V_25C and 1.10, 1.10 and 1.03 at slow_1p08V_125C, in 0.89, 0.92 and 0.90 of the area, and their max_capacitance at slow_1p08V_125C is 0.351, 0.702 and 0.351 pF.
+`make compare` writes reports/drivers_vs_kit.md from lib/ and the kit's sg13g2_stdcell Liberty of each corner (char/compare.tcl). It sets each tri-state driver beside its nearest kit cell at the kit's index slew of 0.0966 ns and N times 0.0234 pF for a drive-N cell, read off both tables by straight lines between index points, the kit's at that load plus its output's own capacitance for the edge, because the kit indexes a three-state output's tables by its external load plus that capacitance (0.00556 pF, 0.001 pF plus Z's 0.00456 pF, is sg13g2_einvn_2's lightest rise point): area, the largest delay and slew over the A to Z and enable arcs, pin capacitances, and leakage with the driver on and off. In the run that made the committed libraries ns_tinv_2, ns_tinv_4 and ns_tbuf_2 come to 1.01, 1.01 and 1.00 of their kit cells' worst delay at typ_1p20V_25C and 1.03, 1.03 and 0.92 at slow_1p08V_125C, in 0.89, 0.92 and 0.90 of the area, and their max_capacitance at slow_1p08V_125C is 0.351, 0.702 and 0.351 pF.
 
 ## Verilog
 
