@@ -446,3 +446,8 @@ Every finding is listed once below with the test or run that covers it. A test t
      - low
      - None needed: the generator keeps other Metal2 half the wire width plus metal_space (0.315 um) from the centre.
      - tests/grid.test (the free track at the space and one grid step past it).
+   * - ns_mux2i_gdi_1 below 125 C
+     - With slow transistors at 1.08 V, Y stays near mid-rail after edges at -20 C and -40 C.
+     - medium
+     - None; claimed at its two corners only (README).
+     - None; the benches run at those two corners.

@@ -33,9 +33,9 @@ The tools are Magic 8.3, ngspice 45, Tcl 8.6, KLayout 0.30 (batch Ruby scripts i
 
 ## Characterisation
 
-`make lib` characterises ns_mux2i_gdi_1, ns_mux2_tg_1, ns_tinv_1, ns_tinv_2, ns_tinv_4 and ns_tbuf_2 at typ_1p20V_25C and slow_1p08V_125C (the corners of signoff/nest_slice.limits.toml) on the netlists that `signoff extract` writes, and merges the fragments build/lib/CELL.CORNER.lib into build/lib/ns_typ_1p20V_25C.lib and build/lib/ns_slow_1p08V_125C.lib. The characteriser is Tcl (char/char.tcl) driving ngspice. Each run has its own folder under build/char/CELL/CORNER/ with a .spiceinit that sets one thread and loads the kit's OSDI models by absolute path, so HOME and PDK are never read. At most `nproc` runs go at once, fewer when NS_JOBS is set.
+`make lib` characterises ns_mux2i_gdi_1, ns_mux2_tg_1, ns_tinv_1, ns_tinv_2, ns_tinv_4 and ns_tbuf_2 at typ_1p20V_25C and slow_1p08V_125C (the corners of signoff/nest_slice.limits.toml) on the netlists that `signoff extract` writes, and merges the fragments build/lib/CELL.CORNER.lib into build/lib/ns_typ_1p20V_25C.lib and build/lib/ns_slow_1p08V_125C.lib. The library is claimed at these two corners only. ns_mux2i_gdi_1 slows as it cools, because its node's weak levels close in on the restoring inverter's switching point: with slow transistors at 1.08 V its degraded edges are slower at 25 C than at slow_1p08V_125C, and at -20 C and -40 C it fails, its output staying near mid-rail for tens of nanoseconds after an edge. The characteriser is Tcl (char/char.tcl) driving ngspice. Each run has its own folder under build/char/CELL/CORNER/ with a .spiceinit that sets one thread and loads the kit's OSDI models by absolute path, so HOME and PDK are never read. At most `nproc` runs go at once, fewer when NS_JOBS is set.
 
-The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with the lightest and the heaviest load of the cell's index (0.001 pF and 0.3 pF at drive 1), one deck for each load, and only the states that are slowest in delay or in slew at one of the two points are run over the grid. A state within a thousandth (or 0.1 ps) of the first is a tie, since a pin that the arc isolates gives the same figures to the fifth digit (A1 of ns_mux2_tg_1 while S selects A0). Each table entry takes its delay and energies from the chosen state with the slowest delay and its slew from the slowest slew of the chosen states, because the other state's edge can be the slower one at light loads. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. Every cell with a three-state output (ns_tinv_1, ns_tinv_2, ns_tinv_4 and ns_tbuf_2) has three_state_enable and three_state_disable arcs from TE_B. Before an enable edge Z is pulled to the rail opposite the one it drives, from 0.4 ns to 1.9 ns through a conductance with a 0.1 ns time constant on its load, and let go 30 ps later, and the edge starts 2 ns plus half its ramp after the operating point. The off state alone leaves Z floating wherever its stacks leak it (0.835 V with A = 1 at slow_1p08V_125C), and Z held at the rail through the operating point instead left the off stack at its DC charge, which read ns_tinv_2's enable rise at 2.5074 ns and 2 fF 68% slow against signoff's arcs check. The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled.
+The tables use the kit's 7 by 7 index, 50% delay and 20% to 80% slew with a straight input ramp. Each arc's side states are compared at 0.3294 ns with the lightest and the heaviest load of the cell's index (0.001 pF and 0.3 pF at drive 1), one deck for each load, and only the states that are slowest in delay or in slew at one of the two points are run over the grid. A state within a thousandth (or 0.1 ps) of the first is a tie, since a pin that the arc isolates gives the same figures to the fifth digit (A1 of ns_mux2_tg_1 while S selects A0). Each table entry takes its delay and energies from the chosen state with the slowest delay and its slew from the slowest slew of the chosen states, because the other state's edge can be the slower one at light loads. A pin whose side states move the output in opposite senses (S of both muxes) gets one `when` arc per state. Every cell with a three-state output (ns_tinv_1, ns_tinv_2, ns_tinv_4 and ns_tbuf_2) has three_state_enable and three_state_disable arcs from TE_B. Before an enable edge Z is pulled to the rail opposite the one it drives, from 0.4 ns to 1.9 ns through a conductance with a 0.1 ns time constant on its load, and let go 30 ps later, and the edge starts 2 ns plus half its ramp after the operating point. The off state alone leaves Z floating wherever its stacks leak it (0.835 V with A = 1 at slow_1p08V_125C). The enable tables therefore hold for a line driven to the far rail only briefly before the edge. A line held there longer, as another driver or a keeper holds a bus, leaves the off stack's inner node at that rail, and the enable is then later than the table at slow input ramps and light loads (68% for ns_tinv_2's enable rise at 2.5074 ns and 2 fF at slow_1p08V_125C, against signoff's arcs check). The disable delay is taken with Z held at half vdd, as the time for the driver's current to fall to a tenth, so it does not depend on the load. Every measured edge starts from the operating point of its own state, because the GDI node creeps for microseconds after an edge, so a second edge in the same transient would start from a node that has not settled.
 
 Each deck's maximum step is at most a fifth of its fastest edge, input or output, and at most 15 ps in a grid deck, because the internal edges of a buffered cell stay fast under a heavy load. Against a 2 ps step, 33 ps moved ns_mux2_tg_1's delays at 0.174 ns and 0.108 pF by 5 ps (1.2%), and 18 ps moved its select arc at 0.0648 pF by 2.9 ps (1.0%). The loads of each slew are split into the decks that cost least, and the step of each comes from its own fastest edge, estimated on a straight line in load between the compare points (half of that below the compare slew, and above it all of it at the lightest load and half of it at the others, whose coarser steps moved delays by 1.4% at a fifth). A deck's time is estimated as 0.15 ms for each instance and step plus 0.5 s for the deck (loading the models took 0.21 s on an idle core, and each instance of the cell 0.024 s more). Decks of one slew and kind then run together wherever one deck costs less than two by the same estimate, on the finer step and the longer interval of the two. Each member's results are read back under its own instance numbers, so a member whose result failed goes round again while the others keep theirs, and a run that aborted sends every member round again alone. Every transient runs with `.option method=gear`, because the trapezoidal rule left the supply current ringing at tens of nA long after the edges (ns_mux2_tg_1's select arc read 12.8 nA above its end state's leakage at 10 ns), which the tests below took for a current still flowing. A deck whose edges are faster than its step runs again with a finer step, and one whose outputs have not settled within 2% of vdd runs again with a longer transient, at most four times in all.
 
